@@ -338,7 +338,7 @@ def build(module, cells, top):
             nodes.append(name_of(find(net)))
             used.add(find(net))
 
-        name = "x" + spice_name(instance)
+        name = "x" + re.sub(r"[^A-Za-z0-9_]+", "_", instance).strip("_")
         while name in instance_names:
             name += "_"
         instance_names.add(name)
@@ -366,15 +366,17 @@ def main():
             return 1
         cells_path = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
 
+    # A failed run removes the old netlist, so that no stale copy is simulated.
+    output = Path(arguments.spice)
     try:
         cells = read_kit_cells(cells_path)
         module = read_module(arguments.verilog, arguments.top)
         lines = build(module, cells, arguments.top)
     except NetlistFault as fault:
+        output.unlink(missing_ok=True)
         print(f"seq_netlist: {fault}", file=sys.stderr)
         return 1
 
-    output = Path(arguments.spice)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(f"* {arguments.top} on sg13g2_stdcell from {arguments.verilog}\n" + "\n".join(lines) + "\n")
     print(f"seq_netlist: {len(lines) - 2} cells written to {output}")

@@ -1,0 +1,13 @@
+.subckt acl_top rfin ibias trim0 trim1 trim2 trim3 mode clk rst_n start busy pass fault0 fault1 fault2 vdd vss
+
+* RF PATH
+Xmatch rfin gate vss acl_match
+Xcore rfin gate src drain ibias trim0 trim1 trim2 trim3 cold pre rep lad vdd vss acl_core
+* Ls sets the real part of Gamma_opt onto S11*
+XLs src vss acl_inductor ind=0.7n
+Xload drain vdd vss acl_load
+
+* SELF-TEST
+Xwindow rep lad clk_cmp vdd vss hi lo acl_window
+Xseq clk rst_n start mode hi lo cold pre clk_cmp busy pass fault0 fault1 fault2 vdd vss acl_seq
+.ends acl_top

@@ -1,0 +1,366 @@
+// Self-checking bench of the sequencer around a behavioural window comparator.
+`timescale 1ns / 1ps
+
+// Window flags are taken on the rising clk_cmp and held, as the comparators' SR latches do.
+module acl_seq_tb_window #(
+  parameter real HIGH_EDGE = 1.15,  // of the target current
+  parameter real LOW_EDGE  = 0.85,
+  parameter real DECISION_DELAY = 2.0  // ns
+) (
+  input  real  ratio,               // replica current over the target current
+  input  logic bridge,              // hi taken from the low comparator
+  input  logic clk_cmp,
+  output logic hi,
+  output logic lo
+);
+
+  initial begin
+    hi = 1'b0;
+    lo = 1'b0;
+  end
+
+  always @(posedge clk_cmp) begin
+    hi <= #(DECISION_DELAY) bridge ? (ratio < LOW_EDGE) : (ratio > HIGH_EDGE);
+    lo <= #(DECISION_DELAY) (ratio < LOW_EDGE);
+  end
+
+endmodule
+
+module acl_seq_tb;
+
+  localparam int COLD_SETTLE = 75;
+  localparam int AMB_SETTLE = 25;
+  localparam int PRE = 10;
+  localparam int DECISIONS = 4;
+  localparam real HALF_PERIOD = 10.0;  // 50 MHz
+  localparam int TIMEOUT = 1000;       // cycles
+
+  logic clk, rst_n, start, mode, hi, lo;
+  logic cold, pre, clk_cmp, busy, pass, fault0, fault1, fault2;
+  logic bridge;
+  real ratio;
+  real cold_ratio [DECISIONS];
+  real ambient_ratio [DECISIONS];
+
+  int failures = 0;
+  int scenarios = 0;
+
+  acl_seq dut (
+    .clk, .rst_n, .start, .mode, .hi, .lo,
+    .cold, .pre, .clk_cmp, .busy, .pass, .fault0, .fault1, .fault2
+  );
+
+  acl_seq_tb_window window (.ratio, .bridge, .clk_cmp, .hi, .lo);
+
+  // CLOCK
+  initial clk = 1'b0;
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // REPLICA CURRENT
+  // The replica follows the state that cold selects, and the decision index picks the value of each pulse.
+  int cold_pulses, ambient_pulses;
+  always @* begin
+    if (cold)
+      ratio = cold_ratio[(cold_pulses < DECISIONS) ? cold_pulses : DECISIONS - 1];
+    else
+      ratio = ambient_ratio[(ambient_pulses < DECISIONS) ? ambient_pulses : DECISIONS - 1];
+  end
+
+  // MONITOR
+  // Signals are sampled at the falling clock edge, half a period away from every change of the sequencer.
+  int cycle = 0;
+  int busy_rise, cold_fall, last_pulse_fall;
+  int first_cold_pulse, first_ambient_pulse;
+  int pulse_width, pre_cycles, restore_cycles;
+  logic busy_last, cold_last, clk_cmp_last, pre_last;
+  logic pre_while_ambient, pre_after_settle, cold_lost, pulse_wide;
+
+  task automatic clear_monitor;
+    cold_pulses = 0;
+    ambient_pulses = 0;
+    first_cold_pulse = -1;
+    first_ambient_pulse = -1;
+    cold_fall = -1;
+    last_pulse_fall = -1;
+    pulse_width = 0;
+    pre_cycles = 0;
+    restore_cycles = -1;
+    pre_while_ambient = 1'b0;
+    pre_after_settle = 1'b0;
+    cold_lost = 1'b0;
+    pulse_wide = 1'b0;
+  endtask
+
+  initial begin
+    clear_monitor();
+    busy_last = 1'b0;
+    cold_last = 1'b0;
+    clk_cmp_last = 1'b0;
+    pre_last = 1'b0;
+    busy_rise = -1;
+  end
+
+  always @(negedge clk) begin
+    cycle++;
+    if (rst_n === 1'b1) begin
+      if (busy && !busy_last)
+        busy_rise = cycle;
+      if (!busy && busy_last)
+        restore_cycles = cycle - last_pulse_fall;
+      if (busy && !cold && cold_last && cold_fall < 0)
+        cold_fall = cycle;
+
+      if (clk_cmp && !clk_cmp_last) begin
+        if (cold) begin
+          if (first_cold_pulse < 0)
+            first_cold_pulse = cycle;
+          cold_pulses++;
+        end else begin
+          if (first_ambient_pulse < 0)
+            first_ambient_pulse = cycle;
+          ambient_pulses++;
+        end
+        pulse_width = 0;
+      end
+      if (clk_cmp) begin
+        pulse_width++;
+        if (pulse_width > 1)
+          pulse_wide = 1'b1;
+      end
+      if (!clk_cmp && clk_cmp_last)
+        last_pulse_fall = cycle;
+
+      if (pre) begin
+        pre_cycles++;
+        if (!cold)
+          pre_while_ambient = 1'b1;
+        if (busy && first_cold_pulse >= 0 && cold_pulses < DECISIONS)
+          pre_after_settle = 1'b1;
+      end
+      if (busy && cold_fall < 0 && busy_rise >= 0 && !cold)
+        cold_lost = 1'b1;
+    end
+    busy_last = busy;
+    cold_last = cold;
+    clk_cmp_last = clk_cmp;
+    pre_last = pre;
+  end
+
+  // CHECKS
+  task automatic expect_equal(input string scenario, input string what, input int seen, input int wanted);
+    if (seen !== wanted) begin
+      failures++;
+      $display("FAIL %s: %s = %0d, expected %0d", scenario, what, seen, wanted);
+    end
+  endtask
+
+  task automatic expect_code(input string scenario, input logic wanted_pass, input logic [2:0] wanted_code);
+    expect_equal(scenario, "pass", int'(pass), int'(wanted_pass));
+    expect_equal(scenario, "fault code", int'({fault2, fault1, fault0}), int'(wanted_code));
+    // Reduction XOR instead of $isunknown, which Icarus reports as true for any concatenation.
+    if ((^{pass, fault2, fault1, fault0}) === 1'bx) begin
+      failures++;
+      $display("FAIL %s: unknown verdict %b %b%b%b", scenario, pass, fault2, fault1, fault0);
+    end
+  endtask
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic pulse_start;
+    @(negedge clk) start = 1'b1;
+    wait_cycles(3);
+    start = 1'b0;
+  endtask
+
+  task automatic wait_idle(input string scenario);
+    int waited = 0;
+    while (busy !== 1'b0 && waited < TIMEOUT) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (busy !== 1'b0) begin
+      failures++;
+      $display("FAIL %s: busy still %b after %0d cycles", scenario, busy, TIMEOUT);
+    end
+  endtask
+
+  task automatic wait_busy(input string scenario);
+    int waited = 0;
+    while (busy !== 1'b1 && waited < 10) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (busy !== 1'b1) begin
+      failures++;
+      $display("FAIL %s: busy did not rise within 10 cycles of start", scenario);
+    end
+  endtask
+
+  task automatic set_part(input real cold_value, input real ambient_value);
+    for (int index = 0; index < DECISIONS; index++) begin
+      cold_ratio[index] = cold_value;
+      ambient_ratio[index] = ambient_value;
+    end
+  endtask
+
+  // The order of the sequence: settle, four decisions, settle, four decisions, restore.
+  task automatic check_sequence(input string scenario, input logic selected_mode);
+    expect_equal(scenario, "cold decisions", cold_pulses, DECISIONS);
+    expect_equal(scenario, "ambient decisions", ambient_pulses, DECISIONS);
+    expect_equal(scenario, "cold settle cycles", first_cold_pulse - busy_rise, COLD_SETTLE);
+    expect_equal(scenario, "ambient settle cycles", first_ambient_pulse - cold_fall, AMB_SETTLE);
+    expect_equal(scenario, "restore cycles", restore_cycles, selected_mode ? COLD_SETTLE : AMB_SETTLE);
+    expect_equal(scenario, "pre cycles", pre_cycles, selected_mode ? 2 * PRE : PRE);
+    expect_equal(scenario, "pre in the ambient state", int'(pre_while_ambient), 0);
+    expect_equal(scenario, "pre during decisions", int'(pre_after_settle), 0);
+    expect_equal(scenario, "cold lost before the cold decisions", int'(cold_lost), 0);
+    expect_equal(scenario, "clk_cmp pulse wider than a cycle", int'(pulse_wide), 0);
+    expect_equal(scenario, "cold after the test", int'(cold), int'(selected_mode));
+  endtask
+
+  task automatic run_test(input string scenario, input logic selected_mode, input logic bridged,
+                          input logic wanted_pass, input logic [2:0] wanted_code);
+    scenarios++;
+    mode = selected_mode;
+    bridge = bridged;
+    wait_cycles(4);
+    clear_monitor();
+    pulse_start();
+    wait_busy(scenario);
+    expect_code({scenario, ", at start"}, 1'b0, 3'b000);
+    wait_idle(scenario);
+    wait_cycles(2);
+    check_sequence(scenario, selected_mode);
+    expect_code(scenario, wanted_pass, wanted_code);
+  endtask
+
+  // SCENARIOS
+  initial begin
+    rst_n = 1'b0;
+    start = 1'b0;
+    mode = 1'b0;
+    bridge = 1'b0;
+    set_part(1.0, 0.0);
+    wait_cycles(5);
+    rst_n = 1'b1;
+    wait_cycles(5);
+
+    // good part, both modes
+    set_part(1.0, 0.0);
+    run_test("good part", 1'b0, 1'b0, 1'b1, 3'b000);
+    set_part(0.9, 0.2);
+    run_test("good part near the low edge, mode 1", 1'b1, 1'b0, 1'b1, 3'b000);
+    set_part(1.1, 0.8);
+    run_test("good part near the high edge", 1'b0, 1'b0, 1'b1, 3'b000);
+
+    // single faults
+    set_part(0.7, 0.0);
+    run_test("replica low", 1'b0, 1'b0, 1'b0, 3'b001);
+    set_part(1.3, 0.0);
+    run_test("replica high", 1'b0, 1'b0, 1'b0, 3'b010);
+    set_part(1.0, 0.9);
+    run_test("ambient not below the low edge", 1'b0, 1'b0, 1'b0, 3'b100);
+    set_part(1.0, 1.3);
+    run_test("ambient above the high edge", 1'b1, 1'b0, 1'b0, 3'b100);
+    set_part(1.0, 0.0);
+    run_test("hi bridged to lo", 1'b0, 1'b1, 1'b0, 3'b100);
+    set_part(0.7, 0.9);
+    run_test("replica low and ambient on", 1'b0, 1'b0, 1'b0, 3'b101);
+
+    // one decision of four
+    set_part(1.0, 0.0);
+    cold_ratio[2] = 0.8;
+    run_test("third cold decision low", 1'b0, 1'b0, 1'b0, 3'b001);
+    set_part(1.0, 0.0);
+    cold_ratio[DECISIONS - 1] = 1.2;
+    run_test("last cold decision high", 1'b0, 1'b0, 1'b0, 3'b010);
+    set_part(1.0, 0.0);
+    ambient_ratio[0] = 0.9;
+    run_test("first ambient decision not low", 1'b0, 1'b0, 1'b0, 3'b100);
+    set_part(1.0, 0.0);
+    ambient_ratio[DECISIONS - 1] = 0.9;
+    run_test("last ambient decision not low", 1'b0, 1'b0, 1'b0, 3'b100);
+
+    // start while busy
+    begin
+      string scenario;
+      scenario = "start ignored while busy";
+      scenarios++;
+      set_part(1.0, 0.0);
+      mode = 1'b0;
+      bridge = 1'b0;
+      wait_cycles(4);
+      clear_monitor();
+      pulse_start();
+      wait_busy(scenario);
+      wait_cycles(40);
+      pulse_start();
+      wait_cycles(60);
+      // held high across the end of the test
+      @(negedge clk) start = 1'b1;
+      wait_idle(scenario);
+      wait_cycles(2);
+      check_sequence(scenario, 1'b0);
+      expect_code(scenario, 1'b1, 3'b000);
+      wait_cycles(20);
+      expect_equal(scenario, "busy after the test with start held", int'(busy), 0);
+      start = 1'b0;
+      wait_cycles(4);
+    end
+
+    // verdict latched until the next start
+    begin
+      string scenario;
+      scenario = "verdict latched";
+      scenarios++;
+      set_part(1.3, 0.0);
+      run_test(scenario, 1'b0, 1'b0, 1'b0, 3'b010);
+      set_part(0.5, 1.0);
+      bridge = 1'b1;
+      for (int step = 0; step < 4; step++) begin
+        mode = step[0];
+        wait_cycles(50);
+        expect_code({scenario, ", idle"}, 1'b0, 3'b010);
+        expect_equal({scenario, ", idle"}, "cold", int'(cold), int'(mode));
+        expect_equal({scenario, ", idle"}, "clk_cmp pulses", cold_pulses + ambient_pulses, 2 * DECISIONS);
+      end
+      set_part(1.0, 0.0);
+      run_test("pass after a fault", 1'b0, 1'b0, 1'b1, 3'b000);
+      set_part(1.0, 1.0);
+      mode = 1'b1;
+      wait_cycles(100);
+      expect_code("pass latched", 1'b1, 3'b000);
+    end
+
+    // reset during a test
+    begin
+      string scenario;
+      scenario = "reset during the test";
+      scenarios++;
+      set_part(0.5, 1.0);
+      mode = 1'b0;
+      wait_cycles(4);
+      pulse_start();
+      wait_busy(scenario);
+      wait_cycles(100);
+      @(negedge clk) rst_n = 1'b0;
+      #1;
+      expect_equal(scenario, "busy", int'(busy), 0);
+      expect_code(scenario, 1'b0, 3'b000);
+      expect_equal(scenario, "cold", int'(cold), 0);
+      expect_equal(scenario, "clk_cmp", int'(clk_cmp), 0);
+      expect_equal(scenario, "pre", int'(pre), 0);
+      wait_cycles(3);
+      rst_n = 1'b1;
+      set_part(1.0, 0.0);
+      run_test("good part after a reset", 1'b0, 1'b0, 1'b1, 3'b000);
+    end
+
+    $display("scenarios = %0d", scenarios);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

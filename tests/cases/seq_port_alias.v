@@ -1,0 +1,7 @@
+module seq_small(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  assign y = a;
+endmodule
