@@ -378,7 +378,9 @@ def main():
         return 1
 
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(f"* {arguments.top} on sg13g2_stdcell from {arguments.verilog}\n" + "\n".join(lines) + "\n")
+    # The sign-off tool does not add kit cells to a cell given as a netlist, so the netlist includes them.
+    header = f"* {arguments.top} on sg13g2_stdcell from {arguments.verilog}\n.include {os.path.abspath(cells_path)}\n"
+    output.write_text(header + "\n".join(lines) + "\n")
     print(f"seq_netlist: {len(lines) - 2} cells written to {output}")
     return 0
 

@@ -13,7 +13,7 @@ XSpre_b vref pre gate vss sg13_lv_nmos w=10u l=0.13u ng=2
 * MODE SWITCHES
 * S1 is an RF short at slow_cold and 1.08 V (below 20 ohm)
 XS1 gate amb vss vss sg13_lv_nmos w=160u l=0.13u ng=32
-* S2 small to keep its off capacitance in series with Ramb out of Te
+* ambient termination, S2 on resistance in series with Ramb
 XS2 ramb amb vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 XRamb rfin ramb vss rppd w=10u l=1.52u b=0
 

@@ -40,6 +40,7 @@ def test_pin_order_follows_the_kit(tmp_path):
 
     # Pin orders typed in from the kit's .subckt lines: a21oi_1 Y A1 A2 B1, dfrbpq_1 Q CLK D RESET_B, inv_1 Y A.
     assert netlist_lines(output) == [
+        f".include {kit_cells()}",
         ".subckt seq_small clk rst_n d_1 d_0 q y vdd vss",
         "x1 n0 d_1 d_0 y vdd vss sg13g2_a21oi_1",
         "x2 y clk n0 rst_n vdd vss sg13g2_dfrbpq_1",

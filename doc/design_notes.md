@@ -26,4 +26,4 @@ The first values (Lg 11 nH, Cp 0.73 pF) gave -9 dB of cold S11. A sweep of Lg fr
 - A subcircuit that a listed cell uses must be defined in a listed cell or the kit. The lumped inductor is
   therefore a listed cell and not a spice include.
 - A cell given as a netlist does not get the kit's standard cells, so the sequencer's netlist must include the
-  kit's standard-cell SPICE itself. This was tried by hand on the built netlist and is not yet in the script.
+  kit's standard-cell SPICE itself. The netlist script writes that include.
