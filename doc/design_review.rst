@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit, by reading and hand calculation, and a second review added
+four cases. Each finding below is tied to the bench or run that shows it on the circuit as built. Figures are
+from the schematic at the typical corner unless a row says otherwise.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A plain common-source stage behind a lossless match is potentially unstable, with mu near 0.1 at
+       0.1 GHz and near 0.6 in band.
+     - high
+     - The core is cascoded and a lossy shunt (rppd and 30 nH) sits at the port. mu is still below 1 near
+       0.8 GHz, so the row is open (see the design notes).
+     - stability bench, row mu, every corner and trim code
+   * - R2
+     - Port 2 at dc 0 in place of the drain load leaves the core without current, so mu passes on a dead
+       device.
+     - high
+     - Port 2 carries dc = vdd behind 50 ohm. The bench compares the drain current with port 2 and with the
+       load, and stops with an error beyond 5%.
+     - stability bench (idrain_mismatch_pct)
+   * - R3
+     - Replica and ladder devices drawn at the core's length give about 16% of window error at 3 sigma.
+     - high
+     - The ladder current comes from long-channel mirrors (L = 2 um, 76 um of width in 19 instances), and
+       Mref and the replica are four instances of 22 um each.
+     - edges bench, rows edge_high and edge_low with 30 samples
+   * - R4
+     - A cold settle of 1.5 us from the ambient state leaves the gate short, so a good part fails the
+       self-test.
+     - high
+     - pre closes a switch across Rb and the replica's gate resistor for the first 10 clock cycles of
+       each cold settle, and the selftest bench starts with mode = 0.
+     - selftest bench (gate_residual_mv), rows main_typ and main
+   * - R5
+     - With S1 only a DC pull-down, the ambient port sees the match network and misses -12 dB.
+     - high
+     - S1 is 160 um wide, an RF short at the gate, so Lg and Cp form a tank across Ramb.
+     - rf bench, row s11_ambient; the Ramb half-width fault
+   * - R6
+     - The Lg loss was budgeted against 50 ohm, not against the stepped-down input resistance.
+     - medium
+     - Lg is 8 nH with Q = 15 and the core is 1144 um wide (about 1.7 pF of gate capacitance).
+     - rf bench, rows te and te_stretch
+   * - R7
+     - cold from a flop with a reset value makes RF benches measure the wrong state.
+     - medium
+     - cold = busy ? state : mode is combinational. RF benches print the core current of each state.
+     - seq_reset row; rf bench (idrain_cold_ma, idrain_ambient_ma)
+   * - R8
+     - Sampling on the edge that launches a comparator pulse reads the previous decision.
+     - medium
+     - Each decision is read on the edge that ends its pulse.
+     - seq_bench row; selftest bench
+   * - R9
+     - Mref as a plain diode against cascoded core and replica gives up to 40% of mirror error at
+       L = 0.13 um.
+     - medium
+     - Mref, the core and the replica each sit under a cascode on one shared cascode gate.
+     - edges bench mean (rep_error_pct); rows te_supply and idd
+   * - R10
+     - The CPU tally left out the faults and the longer selftest.
+     - medium
+     - The fault is aimed at the rf bench. The selftest is timed on its first run.
+     - CI wall time, printed by .ci/run
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - With the ladder fed from the trimmed reference, a stuck trim branch moves the window with the
+       replica, so the self-test passes a part with the wrong bias.
+     - high
+     - The ladder is a fixed copy of the bench current taken ahead of the trim DAC, set to I_T at code 8.
+       The tester runs the self-test at code 8.
+     - edges bench; selftest bench at code 8
+   * - 2
+     - A trim search at every corner lets one die need different codes hot and cold.
+     - high
+     - The rf bench searches the code once at 27 C and 1.20 V and holds it at the corner's temperature
+       and supply.
+     - rf bench (trim_code)
+   * - 3
+     - Part of the drain load inside acl_core stays inside the two-port that mu judges.
+     - medium
+     - The whole termination is in acl_load, and port 2 replaces all of it.
+     - stability bench
+   * - 4
+     - The ambient check ignores hi, so outputs bridged together pass the self-test.
+     - medium
+     - fault2 is set unless every ambient decision has lo = 1 and hi = 0.
+     - seq_bench, bridged-output case
