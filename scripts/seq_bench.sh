@@ -11,6 +11,14 @@ for view in rtl gates; do
   [ "$scenarios" -gt 0 ] || fail "no scenario ran on the $view"
   count=$(figure "$view" failures)
   failures=$((failures + count))
+  cycles=$(figure "$view" sequence_cycles)
+  if [ "$view" = rtl ]; then
+    rtl_cycles=$cycles
+  elif [ "$cycles" -ne "$rtl_cycles" ]; then
+    fail "the gates take $cycles cycles from start to busy low, the RTL $rtl_cycles"
+  fi
 done
 
+# Rising clk edges from start to busy low with mode = 0. The selftest transient must cover them.
+echo "sequence_cycles = $cycles"
 echo "failures = $failures"

@@ -1,4 +1,4 @@
-// Reset test of the sequencer: every output known and cold following mode while rst_n is held low.
+// Reset test of the sequencer: every output known and at its reset value, and cold following mode.
 `timescale 1ns / 1ps
 
 module acl_seq_reset_tb;
@@ -11,6 +11,7 @@ module acl_seq_reset_tb;
 
   int unknown_outputs = 0;
   int cold_mismatches = 0;
+  int reset_mismatches = 0;
   int checks = 0;
 
   acl_seq dut (
@@ -37,6 +38,13 @@ module acl_seq_reset_tb;
     if (cold !== mode) begin
       cold_mismatches++;
       $display("cold = %b with mode = %b at %0t, %s", cold, mode, $time, where);
+    end
+    // No test has run, so every other output stays at its reset value of 0. Unknown bits are counted above.
+    for (int bit_index = 0; bit_index < 7; bit_index++) begin
+      if (outputs[bit_index] === 1'b1) begin
+        reset_mismatches++;
+        $display("reset value: output bit %0d is 1 at %0t, %s", bit_index, $time, where);
+      end
     end
   endtask
 
@@ -86,8 +94,24 @@ module acl_seq_reset_tb;
     clock_running = 1'b0;
     #(4 * HALF_PERIOD) both_modes("clock stopped again");
 
-    $display("reset checks = %0d", checks);
+    // RELEASE
+    // start stays low, so the sequencer must stay idle with the clock running again.
+    start = 1'b0;
+    rst_n = 1'b1;
+    #3 both_modes("released, clock stopped");
+    clock_running = 1'b1;
+    for (int cycle = 0; cycle < 8; cycle++) begin
+      hi = cycle[0];
+      lo = cycle[1];
+      @(posedge clk) #1 check("released, clock running");
+      mode = ~mode;
+      @(negedge clk) #1 check("released, clock running");
+    end
+    clock_running = 1'b0;
+
+    $display("checks = %0d", checks);
     $display("cold_mismatches = %0d", cold_mismatches);
+    $display("reset_mismatches = %0d", reset_mismatches);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -34,6 +34,7 @@ module acl_seq_tb;
   localparam int DECISIONS = 4;
   localparam real HALF_PERIOD = 10.0;  // 50 MHz
   localparam int TIMEOUT = 1000;       // cycles
+  localparam int START_LATENCY = 3;    // two synchroniser flops and the edge detector
 
   logic clk, rst_n, start, mode, hi, lo;
   logic cold, pre, clk_cmp, busy, pass, fault0, fault1, fault2;
@@ -44,6 +45,7 @@ module acl_seq_tb;
 
   int failures = 0;
   int scenarios = 0;
+  int sequence_cycles = -1;           // rising clk edges from start to busy low in the last test
 
   acl_seq dut (
     .clk, .rst_n, .start, .mode, .hi, .lo,
@@ -71,9 +73,10 @@ module acl_seq_tb;
   int cycle = 0;
   int busy_rise, cold_fall, last_pulse_fall;
   int first_cold_pulse, first_ambient_pulse;
-  int pulse_width, pre_cycles, restore_cycles;
+  int pulse_width, pre_cycles, pre_rises, restore_cycles, busy_cycles;
+  realtime start_time, busy_fall_time;
   logic busy_last, cold_last, clk_cmp_last, pre_last;
-  logic pre_while_ambient, pre_after_settle, cold_lost, pulse_wide;
+  logic pre_while_ambient, pre_after_settle, pre_late, cold_lost, pulse_wide;
 
   task automatic clear_monitor;
     cold_pulses = 0;
@@ -84,9 +87,14 @@ module acl_seq_tb;
     last_pulse_fall = -1;
     pulse_width = 0;
     pre_cycles = 0;
+    pre_rises = 0;
     restore_cycles = -1;
+    busy_cycles = -1;
+    start_time = -1.0;
+    busy_fall_time = -1.0;
     pre_while_ambient = 1'b0;
     pre_after_settle = 1'b0;
+    pre_late = 1'b0;
     cold_lost = 1'b0;
     pulse_wide = 1'b0;
   endtask
@@ -105,8 +113,11 @@ module acl_seq_tb;
     if (rst_n === 1'b1) begin
       if (busy && !busy_last)
         busy_rise = cycle;
-      if (!busy && busy_last)
+      if (!busy && busy_last) begin
         restore_cycles = cycle - last_pulse_fall;
+        busy_cycles = cycle - busy_rise;
+        busy_fall_time = $realtime;
+      end
       if (busy && !cold && cold_last && cold_fall < 0)
         cold_fall = cycle;
 
@@ -130,6 +141,12 @@ module acl_seq_tb;
       if (!clk_cmp && clk_cmp_last)
         last_pulse_fall = cycle;
 
+      // pre may only rise with the cold state, at the start of its settle
+      if (pre && !pre_last) begin
+        pre_rises++;
+        if (!(busy && !busy_last) && !(cold && !cold_last))
+          pre_late = 1'b1;
+      end
       if (pre) begin
         pre_cycles++;
         if (!cold)
@@ -170,6 +187,8 @@ module acl_seq_tb;
 
   task automatic pulse_start;
     @(negedge clk) start = 1'b1;
+    if (start_time < 0)
+      start_time = $realtime;
     wait_cycles(3);
     start = 1'b0;
   endtask
@@ -207,12 +226,23 @@ module acl_seq_tb;
 
   // The order of the sequence: settle, four decisions, settle, four decisions, restore.
   task automatic check_sequence(input string scenario, input logic selected_mode);
+    int restore, start_to_idle;
+    restore = selected_mode ? COLD_SETTLE : AMB_SETTLE;
+    start_to_idle = int'((busy_fall_time - start_time) / (2 * HALF_PERIOD));
+    sequence_cycles = start_to_idle;
+    $display("sequence of %s: busy for %0d clk cycles, busy low %0d clk cycles after start",
+             scenario, busy_cycles, start_to_idle);
+    // A state's decisions take 2 * DECISIONS - 1 cycles, because the last read edge already selects the next state.
+    expect_equal(scenario, "busy cycles", busy_cycles, COLD_SETTLE + AMB_SETTLE + 2 * (2 * DECISIONS - 1) + restore);
+    expect_equal(scenario, "cycles from start to busy low", start_to_idle - busy_cycles, START_LATENCY);
     expect_equal(scenario, "cold decisions", cold_pulses, DECISIONS);
     expect_equal(scenario, "ambient decisions", ambient_pulses, DECISIONS);
     expect_equal(scenario, "cold settle cycles", first_cold_pulse - busy_rise, COLD_SETTLE);
     expect_equal(scenario, "ambient settle cycles", first_ambient_pulse - cold_fall, AMB_SETTLE);
-    expect_equal(scenario, "restore cycles", restore_cycles, selected_mode ? COLD_SETTLE : AMB_SETTLE);
+    expect_equal(scenario, "restore cycles", restore_cycles, restore);
     expect_equal(scenario, "pre cycles", pre_cycles, selected_mode ? 2 * PRE : PRE);
+    expect_equal(scenario, "pre pulses", pre_rises, selected_mode ? 2 : 1);
+    expect_equal(scenario, "pre rising away from a cold settle", int'(pre_late), 0);
     expect_equal(scenario, "pre in the ambient state", int'(pre_while_ambient), 0);
     expect_equal(scenario, "pre during decisions", int'(pre_after_settle), 0);
     expect_equal(scenario, "cold lost before the cold decisions", int'(cold_lost), 0);
@@ -250,22 +280,29 @@ module acl_seq_tb;
     // good part, both modes
     set_part(1.0, 0.0);
     run_test("good part", 1'b0, 1'b0, 1'b1, 3'b000);
+    $display("sequence_cycles = %0d", sequence_cycles);
     set_part(0.9, 0.2);
     run_test("good part near the low edge, mode 1", 1'b1, 1'b0, 1'b1, 3'b000);
     set_part(1.1, 0.8);
     run_test("good part near the high edge", 1'b0, 1'b0, 1'b1, 3'b000);
 
     // single faults
-    set_part(0.7, 0.0);
-    run_test("replica low", 1'b0, 1'b0, 1'b0, 3'b001);
-    set_part(1.3, 0.0);
-    run_test("replica high", 1'b0, 1'b0, 1'b0, 3'b010);
+    set_part(0.75, 0.0);
+    run_test("replica 25% low", 1'b0, 1'b0, 1'b0, 3'b001);
+    set_part(1.25, 0.0);
+    run_test("replica 25% high", 1'b0, 1'b0, 1'b0, 3'b010);
     set_part(1.0, 0.9);
     run_test("ambient not below the low edge", 1'b0, 1'b0, 1'b0, 3'b100);
     set_part(1.0, 1.3);
     run_test("ambient above the high edge", 1'b1, 1'b0, 1'b0, 3'b100);
+
+    // hi wired to lo, both on the low comparator: lo = 1 and hi = 1 in the ambient state
     set_part(1.0, 0.0);
     run_test("hi bridged to lo", 1'b0, 1'b1, 1'b0, 3'b100);
+    set_part(1.0, 0.0);
+    run_test("hi bridged to lo, mode 1", 1'b1, 1'b1, 1'b0, 3'b100);
+    set_part(0.75, 0.0);
+    run_test("hi bridged to lo, replica 25% low", 1'b0, 1'b1, 1'b0, 3'b111);
     set_part(0.7, 0.9);
     run_test("replica low and ambient on", 1'b0, 1'b0, 1'b0, 3'b101);
 
@@ -282,6 +319,27 @@ module acl_seq_tb;
     set_part(1.0, 0.0);
     ambient_ratio[DECISIONS - 1] = 0.9;
     run_test("last ambient decision not low", 1'b0, 1'b0, 1'b0, 3'b100);
+
+    // mode changed while busy
+    // The restore follows mode at the end of the ambient decisions, whatever it was at start.
+    for (int direction = 0; direction < 2; direction++) begin
+      string scenario;
+      scenario = direction ? "mode 1 to 0 during the test" : "mode 0 to 1 during the test";
+      scenarios++;
+      set_part(1.0, 0.0);
+      mode = direction[0];
+      bridge = 1'b0;
+      wait_cycles(4);
+      clear_monitor();
+      pulse_start();
+      wait_busy(scenario);
+      wait_cycles(COLD_SETTLE / 2);
+      mode = ~direction[0];
+      wait_idle(scenario);
+      wait_cycles(2);
+      check_sequence(scenario, ~direction[0]);
+      expect_code(scenario, 1'b1, 3'b000);
+    end
 
     // start while busy
     begin

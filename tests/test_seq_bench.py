@@ -1,0 +1,121 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SOURCES = ["rtl/acl_seq.sv", "rtl/acl_seq.tcl", "scripts/seq_netlist.py", "scripts/seq_common.sh",
+           "scripts/seq_bench.sh", "scripts/seq_reset.sh", "tb/acl_seq_tb.sv", "tb/acl_seq_reset_tb.sv"]
+
+
+# HELPERS
+
+def copy_project(tmp_path, patch=None):
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    copy = tmp_path / "project"
+    for source in SOURCES:
+        (copy / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / source, copy / source)
+    if patch:
+        result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)],
+                                cwd=copy, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run(["yosys", "-q", "-c", "rtl/acl_seq.tcl"], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def run_bench(copy, script):
+    work = copy / "run"
+    work.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(work))
+    return subprocess.run(["sh", f"scripts/{script}.sh"], cwd=copy, env=environment, capture_output=True, text=True)
+
+
+def figure(result, name):
+    values = re.findall(rf"^{name} = (\d+)$", result.stdout, re.M)
+    assert len(values) == 1, result.stdout + result.stderr
+    return int(values[0])
+
+
+# KNOWN ANSWER
+
+def test_clean_copy_passes(tmp_path):
+    copy = copy_project(tmp_path)
+    bench = run_bench(copy, "seq_bench")
+    assert bench.returncode == 0, bench.stderr
+    assert figure(bench, "failures") == 0
+    reset = run_bench(copy, "seq_reset")
+    assert reset.returncode == 0, reset.stderr
+    assert figure(reset, "unknown_outputs") == 0
+
+
+# PLANTED BUGS
+
+@pytest.mark.parametrize("patch, message", [
+    ("seq_bug_fault2_ignores_hi.patch", "FAIL hi bridged to lo: fault code = 0, expected 4"),
+    ("seq_bug_read_on_next_pulse.patch", "FAIL last cold decision high: fault code = 0, expected 2"),
+    ("seq_bug_pre_whole_settle.patch", "FAIL good part: pre cycles = 75, expected 10"),
+])
+def test_bench_catches_bug(tmp_path, patch, message):
+    bench = run_bench(copy_project(tmp_path, patch), "seq_bench")
+    assert bench.returncode == 0, bench.stderr
+    assert figure(bench, "failures") > 0
+    assert f"rtl: {message}" in bench.stdout
+    assert f"gates: {message}" in bench.stdout
+
+
+def test_reset_test_catches_cold_from_synchroniser(tmp_path):
+    reset = run_bench(copy_project(tmp_path, "seq_bug_cold_from_synchroniser.patch"), "seq_reset")
+    assert reset.returncode != 0
+    assert "cold does not follow mode" in reset.stderr
+
+
+def test_reset_test_catches_pass_not_reset(tmp_path):
+    reset = run_bench(copy_project(tmp_path, "seq_bug_pass_not_reset.patch"), "seq_reset")
+    assert reset.returncode == 0, reset.stderr
+    assert figure(reset, "unknown_outputs") > 0
+    assert "rtl: unknown output bit 3" in reset.stdout
+    assert "gates: unknown output bit 3" in reset.stdout
+
+
+# CHECKS THAT CANNOT RUN
+
+def test_missing_gate_netlist_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    (copy / "build/acl_seq/acl_seq.v").unlink()
+    for script in ("seq_bench", "seq_reset"):
+        result = run_bench(copy, script)
+        assert result.returncode != 0
+        assert "acl_seq.v not found" in result.stderr
+
+
+def test_stale_gate_netlist_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    stamp = (copy / "build/acl_seq/acl_seq.v").stat().st_mtime
+    os.utime(copy / "rtl/acl_seq.sv", (stamp + 60, stamp + 60))
+    result = run_bench(copy, "seq_bench")
+    assert result.returncode != 0
+    assert "is older than rtl/acl_seq.sv" in result.stderr
+
+
+def test_bench_that_does_not_compile_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    bench = copy / "tb/acl_seq_tb.sv"
+    bench.write_text(bench.read_text().replace("endmodule", "", 1))
+    result = run_bench(copy, "seq_bench")
+    assert result.returncode != 0
+    assert "does not compile on the rtl" in result.stderr
+
+
+def test_bench_without_figures_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    bench = copy / "tb/acl_seq_reset_tb.sv"
+    bench.write_text(bench.read_text().replace('$display("unknown_outputs = %0d", unknown_outputs);', ""))
+    result = run_bench(copy, "seq_reset")
+    assert result.returncode != 0
+    assert "no single 'unknown_outputs = N' line" in result.stderr
