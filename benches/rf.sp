@@ -3,8 +3,9 @@ rf: trim search at 27 C and 1.20 V, then Te and S11 of both states at the corner
 
 * SUPPLIES AND PINS
 Vdd vdd 0 {vsup}
-Iibias vdd ibias 50u
-Rib vdd ibias 1meg
+Vib vib 0 {vsup}
+Iibias vib ibias 50u
+Rib vib ibias 1meg
 Vt0 t0 0 {vsup*(floor(code/1)-2*floor(code/2))}
 Vt1 t1 0 {vsup*(floor(code/2)-2*floor(code/4))}
 Vt2 t2 0 {vsup*(floor(code/4)-2*floor(code/8))}
@@ -39,13 +40,14 @@ set vcor = "$&vcorner"
 
 * TRIM SEARCH
 * One code per process and passive set, found at 27 C and 1.20 V and held at every temperature and supply.
-option temp=27
+* reset restores the corner's temperature, so the search sets 27 C again after each reset.
 alterparam vsup=1.2
 set bestdb = 100
 set code = 8
 foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$kk
   reset
+  option temp=27
   ac lin 11 1.35e9 1.45e9
   let worst = vecmax(db(2*v(rfin)/50 - 1))
   if worst < $bestdb
@@ -53,6 +55,8 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set code = $kk
   end
 end
+op
+echo "search_temp_c = $&v(tsense)"
 echo "trim_code = $code"
 echo "search_s11_db = $bestdb"
 
@@ -63,8 +67,8 @@ alterparam code=$code
 alterparam modev=1
 reset
 op
-let idrain_cold = 1000*(v(vdd) - v(xdut.drain))/50
-echo "idrain_cold_ma = $&idrain_cold"
+let supply_cold = -1000*i(vdd)
+echo "supply_cold_ma = $&supply_cold"
 echo "temp_c = $&v(tsense)"
 echo "vdd_v = $&v(vdd)"
 noise v(rfin) Iin lin 21 1.35e9 1.45e9
@@ -82,8 +86,8 @@ echo "s11_cold_db = $&s11_cold_db"
 alterparam modev=0
 reset
 op
-let idrain_ambient = 1000*(v(vdd) - v(xdut.drain))/50
-echo "idrain_ambient_ma = $&idrain_ambient"
+let supply_ambient = -1000*i(vdd)
+echo "supply_ambient_ma = $&supply_ambient"
 ac lin 21 1.35e9 1.45e9
 let s11_ambient_db = vecmax(db(2*v(rfin)/50 - 1))
 echo "s11_ambient_db = $&s11_ambient_db"

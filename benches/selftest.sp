@@ -38,7 +38,7 @@ Cf2 fault2 0 10f
 .control
 set num_threads=1
 save v(vdd) v(busy) v(pass) v(fault0) v(fault1) v(fault2) v(xdut.cold) v(xdut.pre) v(xdut.clk_cmp) v(xdut.hi) v(xdut.lo) v(xdut.gate) v(xdut.rep) i(vdd)
-tran 0.1n 3.8u
+tran 0.1n 2.4u
 
 * VERDICT
 * pass counts only when busy rose and fell again, and the latched pass is high with fault code 0.
@@ -77,7 +77,7 @@ echo "idd_ma = $&idd_ma"
 
 * GATE SETTLE
 * residual of the core gate at the first cold decision against its value at the end of the cold state
-let t_decide = t_cold_rise + 75*20e-9
+let t_decide = t_cold_rise + 25*20e-9
 set t_decide = "$&t_decide"
 meas tran vgate_decide find v(xdut.gate) at=$t_decide
 meas tran vgate_end find v(xdut.gate) at=$cold_to

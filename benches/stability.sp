@@ -31,7 +31,8 @@ V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
 Xmatch_b rfin_b gate_b 0 acl_match
 Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b vdd 0 acl_core
 XLs_b src_b 0 acl_inductor ind=0.7n
-Xload_b drain_b vdd 0 acl_load
+Vsense_b vdd vdd_b 0
+Xload_b drain_b vdd_b 0 acl_load
 Xwindow_b rep_b lad_b clk vdd 0 hi_b lo_b acl_window
 V3 rfin_b 0 dc 0 ac 0 portnum 3 z0 50
 
@@ -44,14 +45,18 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$kk
   reset
   op
-  let iload = 1000*(v(vdd) - v(drain_b))/50
-  let iport = 1000*((v(vdd) - v(drain_a))/50)
+  let iload = 1000*i(vsense_b)
+  let iport = -1000*i(v2)
   let err = 100*abs(iport/iload - 1)
   echo "code $kk idrain_port_ma $&iport idrain_load_ma $&iload"
   if err > $ierr
     set ierr = "$&err"
   end
-  sp dec 20 0.1e9 10e9
+  if $kk = 8
+    set iport8 = "$&iport"
+    set iload8 = "$&iload"
+  end
+  sp dec 40 0.1e9 10e9
   let delta = S_1_1*S_2_2 - S_1_2*S_2_1
   let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
   let mumin_k = vecmin(mu)
@@ -64,6 +69,8 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set gmax = "$&gmax_k"
   end
 end
+echo "idrain_port_ma = $iport8"
+echo "idrain_load_ma = $iload8"
 echo "idrain_mismatch_pct = $ierr"
 if $ierr > 5
   echo "stability: drain current with port 2 differs from the loaded one by $ierr percent"

@@ -3,8 +3,9 @@ supply: Te of the cold state at 1.08, 1.20 and 1.32 V with the trim code held
 
 * SUPPLIES AND PINS
 Vdd vdd 0 {vsup}
-Iibias vdd ibias 50u
-Rib vdd ibias 1meg
+Vib vib 0 {vsup}
+Iibias vib ibias 50u
+Rib vib ibias 1meg
 Vt0 t0 0 {vsup*(floor(code/1)-2*floor(code/2))}
 Vt1 t1 0 {vsup*(floor(code/2)-2*floor(code/4))}
 Vt2 t2 0 {vsup*(floor(code/4)-2*floor(code/8))}
@@ -53,8 +54,8 @@ foreach millivolts 1080 1200 1320
   alterparam vsup=$volts
   reset
   op
-  let idrain = 1000*(v(vdd) - v(xdut.drain))/50
-  echo "idrain_{$millivolts}_ma = $&idrain"
+  let supply = -1000*i(vdd)
+  echo "supply_{$millivolts}_ma = $&supply"
   noise v(rfin) Iin lin 21 1.35e9 1.45e9
   setplot previous
   wrdata te_noise_{$millivolts}.dat onoise_spectrum

@@ -5,10 +5,22 @@
 XMcore mid gate src vss sg13_lv_nmos w=1144u l=0.13u ng=208
 XMcasc drain vcas mid vss sg13_lv_nmos w=1144u l=0.13u ng=208
 
+* CASCODE NODE DAMPING
+* With a reactive source at the gate, Cgd of Mcore turns the core's drain into a negative resistance
+* from 0.5 to 2 GHz (down to about -40 ohm), and the cascode passes it to the output. Rmid loads mid
+* at RF to cancel it. Cmid blocks DC and is below 50 ohm from 0.45 GHz up.
+XRmid mid middamp vss rppd w=20u l=3.5u b=0
+XCmid middamp vss cap_cmim w=70u l=70u  ; 7.4 pF
+
 * GATE BIAS
 * Rb keeps the bias network out of the band noise (about 1 K)
 XRb vref gate vss rhigh w=0.5u l=7.4u b=0
-XSpre_b vref pre gate vss sg13_lv_nmos w=10u l=0.13u ng=2
+* Each precharge switch is a transmission gate, because near 0.58 V at slow_cold an nMOS alone is barely on.
+* The two halves also cancel most of each other's charge at release.
+XSpre_bn vref pre gate vss sg13_lv_nmos w=40u l=0.13u ng=8
+XSpre_bp vref preb gate vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMpre_n preb pre vss vss sg13_lv_nmos w=2u l=0.13u
+XMpre_p preb pre vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * MODE SWITCHES
 * S1 is an RF short at slow_cold and 1.08 V (below 20 ohm)
@@ -36,7 +48,8 @@ XMrc vref vcas rmid vss sg13_lv_nmos w=88u l=0.13u ng=16
 XCref vref vss cap_cmim w=60u l=60u
 
 XRrep gate repg vss rhigh w=0.5u l=7.4u b=0
-XSpre_r gate pre repg vss sg13_lv_nmos w=2u l=0.13u
+XSpre_rn gate pre repg vss sg13_lv_nmos w=4u l=0.13u
+XSpre_rp gate preb repg vdd sg13_lv_pmos w=4u l=0.13u
 XMrep1 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4
 XMrep2 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4
 XMrep3 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4

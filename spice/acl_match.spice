@@ -5,8 +5,8 @@ XCblk rfin n1 cap_cmim w=81.6u l=81.6u
 
 * INPUT MATCH
 * Cp and Lg take the device's Gamma_opt to the port, and resonate near 1.4 GHz with the gate grounded
-XCp n1 vss cap_cmim w=28.8u l=28.8u  ; 1.25 pF
-XLg n1 gate acl_inductor ind=8n
+XCp n1 vss cap_cmim w=29.4u l=29.4u  ; 1.3 pF
+XLg n1 gate acl_inductor ind=8.9n
 
 * LOW-FREQUENCY SHUNT
 * lossy below about 0.5 GHz, where the port would otherwise see a reactive network

@@ -28,7 +28,7 @@ endmodule
 
 module acl_seq_tb;
 
-  localparam int COLD_SETTLE = 75;
+  localparam int COLD_SETTLE = 25;
   localparam int AMB_SETTLE = 25;
   localparam int PRE = 10;
   localparam int DECISIONS = 4;
@@ -353,9 +353,9 @@ module acl_seq_tb;
       clear_monitor();
       pulse_start();
       wait_busy(scenario);
-      wait_cycles(40);
+      wait_cycles(COLD_SETTLE / 2);
       pulse_start();
-      wait_cycles(60);
+      wait_cycles(COLD_SETTLE + 2 * DECISIONS);
       // held high across the end of the test
       @(negedge clk) start = 1'b1;
       wait_idle(scenario);

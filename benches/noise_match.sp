@@ -1,0 +1,80 @@
+noise_match: Gamma_opt of the cold-state two-port against S11* with the drain load in place, at 1.4 GHz
+.param code=8 vsup={vdd}
+
+* SUPPLIES AND PINS
+Vdd vdd 0 {vsup}
+Iibias_a vdd ibias_a 50u
+Iibias_b vdd ibias_b 50u
+Vt0 t0 0 {vsup*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vsup*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vsup*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vsup*floor(code/8)}
+Rt0 t0 trim0 1k
+Rt1 t1 trim1 1k
+Rt2 t2 trim2 1k
+Rt3 t3 trim3 1k
+Vcold vc 0 {vsup}
+Rcold vc cold 1k
+Vpre pre 0 0
+Vclk clk 0 0
+
+* TWO-PORT WITH PORT 2 AT THE DRAIN
+* The sequencer is left out and its outputs are held by sources (cold state, no precharge, clock stopped).
+Xmatch_a rfin_a gate_a 0 acl_match
+Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a vdd 0 acl_core
+XLs_a src_a 0 acl_inductor ind=0.7n
+Xwindow_a rep_a lad_a clk vdd 0 hi_a lo_a acl_window
+V1 rfin_a 0 dc 0 ac 0 portnum 1 z0 50
+V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
+
+* ONE-PORT WITH THE LOAD IN PLACE
+* Iin_b stays at zero during sp and is raised for the ac run alone.
+Xmatch_b rfin_b gate_b 0 acl_match
+Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b vdd 0 acl_core
+XLs_b src_b 0 acl_inductor ind=0.7n
+Vsense_b vdd vdd_b 0
+Xload_b drain_b vdd_b 0 acl_load
+Xwindow_b rep_b lad_b clk vdd 0 hi_b lo_b acl_window
+Rterm_b rfin_b 0 50
+Iin_b 0 rfin_b dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let iport = -1000*i(v2)
+let iload = 1000*i(vsense_b)
+let err = 100*abs(iport/iload - 1)
+echo "idrain_port_ma = $&iport"
+echo "idrain_load_ma = $&iload"
+echo "idrain_mismatch_pct = $&err"
+if err > 5
+  echo "noise_match: drain current with port 2 differs from the loaded one by $&err percent"
+  quit 1
+end
+
+* NOISE PARAMETERS
+sp lin 1 1.4e9 1.4e9 1
+let gopt_re = real(SOpt)
+let gopt_im = imag(SOpt)
+let nfmin = real(NFmin)
+set gopt_re = "$&gopt_re"
+set gopt_im = "$&gopt_im"
+echo "nfmin_db = $&nfmin"
+
+* INPUT REFLECTION WITH THE LOAD
+alter iin_b acmag=1
+ac lin 1 1.4e9 1.4e9
+let s11 = 2*v(rfin_b)/50 - 1
+let gopt = $gopt_re + j($gopt_im)
+let gopt_distance = mag(gopt - conj(s11))
+let gopt_mag = mag(gopt)
+let gopt_deg = 180/pi*ph(gopt)
+let s11_mag = mag(s11)
+let s11_deg = 180/pi*ph(s11)
+echo "gopt_distance = $&gopt_distance"
+echo "gopt_mag = $&gopt_mag"
+echo "gopt_deg = $&gopt_deg"
+echo "s11_mag = $&s11_mag"
+echo "s11_deg = $&s11_deg"
+.endc
+.end
