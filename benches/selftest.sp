@@ -39,6 +39,7 @@ Cf2 fault2 0 10f
 set num_threads=1
 save v(vdd) v(busy) v(pass) v(fault0) v(fault1) v(fault2) v(xdut.cold) v(xdut.pre) v(xdut.clk_cmp) v(xdut.hi) v(xdut.lo) v(xdut.gate) v(xdut.rep) i(vdd)
 tran 0.1n 2.4u
+wrdata selftest_waves.dat v(xdut.cold) v(xdut.pre) v(xdut.clk_cmp) v(xdut.hi) v(xdut.lo) v(xdut.gate) v(xdut.rep) v(busy) v(pass)
 
 * VERDICT
 * pass counts only when busy rose and fell again, and the latched pass is high with fault code 0.
@@ -59,13 +60,15 @@ meas tran t_cold_rise when v(xdut.cold)=0.6 rise=1
 meas tran t_cold_fall when v(xdut.cold)=0.6 fall=1
 let sequence_us = 1e6*(t_busy_fall - t_busy_rise)
 echo "sequence_us = $&sequence_us"
-let cold_from = t_cold_rise + 1u
+let cold_from = t_cold_rise + 25*20e-9
+let gate_to = t_cold_fall - 20e-9
 set cold_from = "$&cold_from"
 set cold_to = "$&t_cold_fall"
+set gate_to = "$&gate_to"
 set amb_to = "$&t_busy_fall"
 
 * SUPPLY CURRENT
-* Each state is averaged after its settle: cold with the comparators clocked, and ambient until busy falls.
+* Each state is averaged after its settle: cold over its decisions, and ambient until busy falls.
 meas tran idd_cold avg i(vdd) from=$cold_from to=$cold_to
 meas tran idd_ambient avg i(vdd) from=$cold_to to=$amb_to
 let idd_cold_ma = -1000*idd_cold
@@ -76,11 +79,11 @@ echo "idd_ambient_ma = $&idd_ambient_ma"
 echo "idd_ma = $&idd_ma"
 
 * GATE SETTLE
-* residual of the core gate at the first cold decision against its value at the end of the cold state
+* residual of the core gate at the first cold decision against its value one cycle before the cold state ends
 let t_decide = t_cold_rise + 25*20e-9
 set t_decide = "$&t_decide"
 meas tran vgate_decide find v(xdut.gate) at=$t_decide
-meas tran vgate_end find v(xdut.gate) at=$cold_to
+meas tran vgate_end find v(xdut.gate) at=$gate_to
 let gate_residual_mv = 1000*abs(vgate_decide - vgate_end)
 echo "gate_residual_mv = $&gate_residual_mv"
 .endc
