@@ -68,15 +68,15 @@ XMb ibias ibias vss vss sg13_lv_nmos w=75u l=2u ng=75
 
 * TRIM DAC
 * 30 fixed units (0.8) and binary 1, 2, 4, 8 units of 0.4/15, steered into pdiode or dumped to vdd
-XMu0 pdiode ibias vss vss sg13_lv_nmos w=60u l=2u ng=60
+XMu0 dac_sum ibias vss vss sg13_lv_nmos w=60u l=2u ng=60
 XMu1 d1 ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
 XMu2 d2 ibias vss vss sg13_lv_nmos w=4u l=2u ng=4
 XMu3 d3 ibias vss vss sg13_lv_nmos w=8u l=2u ng=8
 XMu4 d4 ibias vss vss sg13_lv_nmos w=16u l=2u ng=16
-XMs1 pdiode trim0 d1 vss sg13_lv_nmos w=1u l=0.13u
-XMs2 pdiode trim1 d2 vss sg13_lv_nmos w=2u l=0.13u
-XMs3 pdiode trim2 d3 vss sg13_lv_nmos w=4u l=0.13u
-XMs4 pdiode trim3 d4 vss sg13_lv_nmos w=8u l=0.13u
+XMs1 dac_sum trim0 d1 vss sg13_lv_nmos w=1u l=0.13u
+XMs2 dac_sum trim1 d2 vss sg13_lv_nmos w=2u l=0.13u
+XMs3 dac_sum trim2 d3 vss sg13_lv_nmos w=4u l=0.13u
+XMs4 dac_sum trim3 d4 vss sg13_lv_nmos w=8u l=0.13u
 XMk1 vdd trimb0 d1 vss sg13_lv_nmos w=1u l=0.13u
 XMk2 vdd trimb1 d2 vss sg13_lv_nmos w=2u l=0.13u
 XMk3 vdd trimb2 d3 vss sg13_lv_nmos w=4u l=0.13u
@@ -89,6 +89,16 @@ XMtn2 trimb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp2 trimb2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMtn3 trimb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp3 trimb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* DAC CASCODE
+* Holds the DAC's drains near the bench diode's voltage. Left at pdiode, 0.2 V above the diode at typ and
+* 0.4 V at fast_cold, the units gave 9% and 19% too much current. It drops into triode at the slow corners,
+* where pdiode is already close to the diode.
+XMdac_cascode pdiode cascode_gate dac_sum vss sg13_lv_nmos w=38u l=1u ng=38
+XMdac_cascode_copy cascode_gate cascode_gate cascode_stack vss sg13_lv_nmos w=4u l=1u ng=4  ; cascode / 9.5
+XMdac_diode_copy cascode_stack cascode_stack vss vss sg13_lv_nmos w=8u l=2u ng=8  ; bench diode density
+XRdac_cascode_bias vdd cascode_gate vss rppd w=0.5u l=50u b=3  ; about 5 uA
+XCdac_cascode cascode_gate vss cap_cmim w=10u l=10u
 
 * REFERENCE MIRROR
 * 1 to 12 at L = 2 um, so the Vsd difference between diode and output costs little

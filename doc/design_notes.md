@@ -13,13 +13,82 @@ The first values (Lg 11 nH, Cp 0.73 pF) gave -9 dB of cold S11. A sweep of Lg fr
 0.5 to 1.3 pF at typ put the best match at Lg 8 nH and Cp 1.25 pF. The rf bench at typ then printed Te of
 70.6 K, cold S11 of -25.7 dB at trim code 8 and ambient S11 of -14.4 dB (schematic).
 
-## Stability row mu (missed at typ)
+## Stability row mu
 
 - Attempt 1: the first match with the port shunt of a 3.5 ohm rppd and 30 nH. The stability bench printed
   mu_min of 0.83 at every trim code, least near 0.8 GHz. gamma_in_max was 0.990.
 - Attempt 2: the port shunt swept over 10 to 30 nH and 3 to 100 ohm in a scratch bench at code 8. The best was
   0.915 (10 nH, 50 ohm), so the shunt at the port alone cannot bring mu above 1 between 0.5 and 1.1 GHz.
-  The loss must come from the gate side or the cascode, which is not tried yet.
+- Attempt 3: the cascode gate. An ideal AC ground at vcas reached only 0.950, and series resistance in the
+  cascode gate made mu worse (0.66). A 50 ohm shunt at the port with the ideal cascode ground gave 0.98 at a Te
+  of 181 K, and 50 ohm in series with the gate gave 1.03 to 1.07 at about 205 K. Neither fits the Te budget.
+- Cause: with the cascode removed and a port at mid, the core's drain shows a negative resistance from 0.5 to
+  2 GHz (down to -42 ohm at 0.7 GHz) when the source at rfin is reactive. Cgd of Mcore (0.48 pF) with the
+  degenerated source makes it, and the cascode passes it on to the drain.
+- Attempt 4, met: a series R-C from mid to vss (49 ohm rppd and 7.4 pF cap_cmim). Cmid blocks DC, so the bias
+  does not move. 100 ohm gave about 1.04 and 150 ohm or more stayed below 1, and 2.5 pF left a dip at
+  0.67 GHz. The match was then retuned (Lg 8.9 nH, Cp 1.3 pF). mu_min is 1.13 to 1.17 over the four corners
+  and 16 codes, Te at typ 70.4 K. Rmid costs about 2.5 K. The drain termination is still entirely in
+  acl_load, so port 2 replaces all of it.
+
+## Stability bench read the drain current from a nominal 50 ohm
+
+The loaded copy's current was taken as (vdd - drain)/50, which is wrong where the rppd load is not 50 ohm, so
+the 5% check stopped the bench at slow_hot, slow_cold and fast_cold. Both copies now read their current
+directly (a zero-volt sense source in the load's supply, and the port's own current), and agree within 0.3%.
+The rf and supply benches now print the supply current of each state instead.
+
+## Trim search ran at the corner's temperature
+
+ngspice's reset restores the deck's .temp, so `option temp=27` before the search loop was undone by the first
+reset. slow_hot and slow_cold, one die at two temperatures, picked codes 15 and 6. The search now sets 27 C
+after every reset and prints the temperature it searched at (search_temp_c).
+
+## Cold settle at slow_cold
+
+The first selftest deck ran out of its 30 minute time-out. A scratch run of the analog blocks alone, with cold
+and pre driven by sources from the ambient state, showed that the gate was 20 mV short at the end of pre at
+slow_cold and needed 1.6 us to come within 1 mV. The nMOS precharge switch passes 0.58 V with only about 0.5 V
+of gate drive at 1.08 V and 0 C, so it was barely on. Both precharge switches are now transmission gates
+(40 um each half across Rb, 4 um across the replica's gate resistor). The gate is then within 0.1 mV at 15
+cycles after cold rises at slow_cold and within 0.2 mV at typ, so the cold settle went from 75 to 25 cycles.
+
+## Selftest run time
+
+The whole top takes about 0.5 s of CPU per simulated nanosecond, and 93% of it is the sequencer's 1200
+transistors (a run with the sequencer replaced by sources took 14 s for 0.4 us, against 202 s). The shorter
+cold settle cuts the sequence from 142 to 92 clock cycles and the transient to 2.4 us.
+
+## Self-test failed at fast_cold: trim DAC drain voltage
+
+With the window in place, the selftest bench passed at typ, slow_hot and slow_cold but gave fault code 2 (hi
+in the cold state) at fast_cold. An operating-point run of the analog blocks showed the replica at 1.12 I_T
+at typ and 1.24 I_T at fast_cold, against a ladder current within 3% of nominal. Sense sources put the error
+in the trim DAC: its output was 1.09 (typ) and 1.19 (fast_cold) of nominal. The DAC units' drains sat at
+pdiode, 0.19 V above the bench diode at typ and 0.38 V at fast_cold, and the units at L = 2 um gave about 5%
+more current for every 0.1 V. Longer units (L of 4 to 8 um) and longer cascodes on Mref and the replica were
+tried in the same run and moved the error by 1% or less.
+
+The DAC now sums into a node held near the bench diode's voltage by a cascode, biased from a diode stack of
+the ladder cascode's kind. The replica against the ladder current is then 1.024 (typ), 1.046 (fast_cold),
+0.991 (slow_cold) and 0.999 (slow_hot), where it was 1.118, 1.206, 1.021 and 1.037.
+
+## Noise match, abs(Gamma_opt - S11*)
+
+The noise_match bench prints 0.234 at typ and 0.220 to 0.243 at the other corners (schematic, code 8), with
+Gamma_opt at 0.27 and 51 degrees and the cold S11 near 0.04. Te is 73.8 K at typ, well inside the budget, but
+the two reflections are not yet equal.
+
+- A larger Ls moves Gamma_opt towards S11*. With the match retuned, Ls 1.2 nH, Lg 9.5 nH, Cp 1.26 pF and Llf
+  22 nH gave 0.090 at typ and held every row at all four corners (Te 65 to 85 K, cold S11 -17 to -18 dB,
+  ambient S11 -14 to -17 dB, mu 1.14 to 1.17). The trim search then chose code 0 at every corner, so the trim
+  had no range left, and the cold S11 stretch row was lost. The match was put back.
+- Centring the cold match at a larger Ls wants a smaller Cp and Lg, and the ambient tank wants the opposite, so
+  ambient S11 fell to -9 to -11 dB.
+- A smaller Llf also moves Gamma_opt, but through loss in band (Te 76 to 81 K at 14 nH).
+
+The next step is in acl_core: a bias point or device width that puts Gamma_opt on S11* at Ls near 0.7 nH, or a
+reactive element in series with Ramb so that the ambient tank no longer fixes Cp and Lg.
 
 ## Sign-off tool
 
