@@ -266,57 +266,100 @@ XRladder_19 ladder_18 ladder_19 vss rppd w=2u l=1.65u b=0
 XRladder_20 ladder_19 ladder_20 vss rppd w=2u l=1.65u b=0
 XRladder_21 ladder_20 ladder_21 vss rppd w=2u l=1.65u b=0
 XRladder_22 ladder_21 ladder_22 vss rppd w=2u l=1.65u b=0
-XRladder_23 ladder_22 lad vss rppd w=2u l=1.65u b=0
+XRladder_23 ladder_22 ladder_23 vss rppd w=2u l=1.65u b=0
+
+* LADDER CASCODE
+* The core's ladder mirror works in weak inversion, where its current rises by about 5% for every 0.1 V of drain
+* voltage above its diode. The cascode holds lad near the bench diode's voltage, not near vdd - 0.29 V.
+XMcascode ladder_23 cascode_gate lad vss sg13_lv_nmos w=38u l=1u ng=38  ; weak inversion, so the stack fits at 1.08 V
+XMcascode_copy cascode_gate cascode_gate stack vss sg13_lv_nmos w=4u l=1u ng=4  ; cascode / 9.5 at 5.3 uA
+XMdiode_copy stack stack vss vss sg13_lv_nmos w=8u l=2u ng=8  ; bench diode fingers at its density
+XRcascode_bias vdd cascode_gate vss rppd w=0.5u l=50u b=3  ; 5.3 uA at typ
+XCcascode cascode_gate vss cap_cmim w=10u l=10u
+
+* UPPER EDGE PREAMPLIFIER
+* The preamplifiers keep the StrongARM kickback off the taps and rep. Without them the taps, at 4 to 6 kohm,
+* moved by over 0.3 V at each clock edge and the decisions followed the kick rather than the input.
+XMhigh_amp_plus high_amp_inner_minus ladder_23 high_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8  ; 1 mV pair offset at 1 sigma
+XMhigh_amp_minus high_amp_inner_plus rep high_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8
+XMhigh_amp_cascode_plus high_amp_plus vdd high_amp_inner_plus vss sg13_lv_nmos w=8u l=0.3u ng=2  ; keeps the output swing off the inputs
+XMhigh_amp_cascode_minus high_amp_minus vdd high_amp_inner_minus vss sg13_lv_nmos w=8u l=0.3u ng=2
+XRhigh_amp_load_plus vdd high_amp_plus vss rhigh w=2u l=30u b=0  ; 20 kohm, gain of about 6 at 0.24 V drop
+XRhigh_amp_load_minus vdd high_amp_minus vss rhigh w=2u l=30u b=0
+XChigh_amp_plus high_amp_plus vdd cap_cmim w=14u l=14u  ; holds the StrongARM gates while it decides
+XChigh_amp_minus high_amp_minus vdd cap_cmim w=14u l=14u
+XMhigh_amp_tail high_amp_tail stack vss vss sg13_lv_nmos w=36u l=2u ng=36  ; 4.5 x diode copy, 24 uA
+
+* LOWER EDGE PREAMPLIFIER
+XMlow_amp_plus low_amp_inner_minus rep low_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8
+XMlow_amp_minus low_amp_inner_plus ladder_17 low_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8
+XMlow_amp_cascode_plus low_amp_plus vdd low_amp_inner_plus vss sg13_lv_nmos w=8u l=0.3u ng=2
+XMlow_amp_cascode_minus low_amp_minus vdd low_amp_inner_minus vss sg13_lv_nmos w=8u l=0.3u ng=2
+XRlow_amp_load_plus vdd low_amp_plus vss rhigh w=2u l=30u b=0
+XRlow_amp_load_minus vdd low_amp_minus vss rhigh w=2u l=30u b=0
+XClow_amp_plus low_amp_plus vdd cap_cmim w=14u l=14u
+XClow_amp_minus low_amp_minus vdd cap_cmim w=14u l=14u
+XMlow_amp_tail low_amp_tail stack vss vss sg13_lv_nmos w=36u l=2u ng=36
 
 * UPPER EDGE COMPARATOR
-* hi is asserted when rep falls below lad, that is when the replica current exceeds 1.15 I_T.
+* hi is asserted when rep falls below the 23-unit tap, that is when the replica current exceeds 1.15 I_T.
 XMhigh_tail high_tail clk vss vss sg13_lv_nmos w=2u l=0.13u
-XMhigh_in_plus high_drain_plus lad high_tail vss sg13_lv_nmos w=16u l=1u ng=4  ; 16 um2 for 1.4 mV pair offset at 1 sigma
-XMhigh_in_minus high_drain_minus rep high_tail vss sg13_lv_nmos w=16u l=1u ng=4
-XMhigh_latch_n_plus high_set_b high_reset_b high_drain_plus vss sg13_lv_nmos w=2u l=0.3u
-XMhigh_latch_n_minus high_reset_b high_set_b high_drain_minus vss sg13_lv_nmos w=2u l=0.3u
-XMhigh_latch_p_plus high_set_b high_reset_b vdd vdd sg13_lv_pmos w=2u l=0.3u
-XMhigh_latch_p_minus high_reset_b high_set_b vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMhigh_in_plus high_drain_plus high_amp_plus high_tail vss sg13_lv_nmos w=8u l=0.5u ng=2  ; 2.8 mV pair offset, 0.5 mV at the input
+XMhigh_in_minus high_drain_minus high_amp_minus high_tail vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMhigh_latch_n_plus high_set_b high_reset_b high_drain_plus vss sg13_lv_nmos w=4u l=0.5u  ; latch offset rivals the pair below 2 um2
+XMhigh_latch_n_minus high_reset_b high_set_b high_drain_minus vss sg13_lv_nmos w=4u l=0.5u
+XMhigh_latch_p_plus high_set_b high_reset_b vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMhigh_latch_p_minus high_reset_b high_set_b vdd vdd sg13_lv_pmos w=4u l=0.5u
 XMhigh_pre_set high_set_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMhigh_pre_reset high_reset_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMhigh_pre_plus high_drain_plus clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMhigh_pre_minus high_drain_minus clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * UPPER EDGE LATCH AND DRIVER
-XMhigh_q_p1 high_q high_set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMhigh_q_p2 high_q high_q_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMhigh_q_n1 high_q high_set_b high_q_mid vss sg13_lv_nmos w=0.6u l=0.13u
-XMhigh_q_n2 high_q_mid high_q_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMhigh_qb_p1 high_q_b high_reset_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMhigh_qb_p2 high_q_b high_q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMhigh_qb_n1 high_q_b high_reset_b high_qb_mid vss sg13_lv_nmos w=0.6u l=0.13u
-XMhigh_qb_n2 high_qb_mid high_q vss vss sg13_lv_nmos w=0.6u l=0.13u
+* set_b and reset_b each drive one inverter, so their loads match whatever the latch holds. Driving the
+* latch gates directly made the comparator favour its previous decision by about 4 mV.
+XMhigh_set_n high_set high_set_b vss vss sg13_lv_nmos w=0.6u l=0.13u  ; low threshold, so a slow decision does not set both
+XMhigh_set_p high_set high_set_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMhigh_reset_n high_reset high_reset_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMhigh_reset_p high_reset high_reset_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMhigh_q_p1 high_q_top high_reset vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMhigh_q_p2 high_q high_q_b high_q_top vdd sg13_lv_pmos w=1u l=0.13u
+XMhigh_q_n1 high_q high_reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMhigh_q_n2 high_q high_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMhigh_qb_p1 high_qb_top high_set vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMhigh_qb_p2 high_q_b high_q high_qb_top vdd sg13_lv_pmos w=1u l=0.13u
+XMhigh_qb_n1 high_q_b high_set vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMhigh_qb_n2 high_q_b high_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMhigh_out_p hi high_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMhigh_out_n hi high_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LOWER EDGE COMPARATOR
 * lo is asserted when rep rises above the 17-unit tap, that is when the replica current is below 0.85 I_T.
 XMlow_tail low_tail clk vss vss sg13_lv_nmos w=2u l=0.13u
-XMlow_in_plus low_drain_plus rep low_tail vss sg13_lv_nmos w=16u l=1u ng=4
-XMlow_in_minus low_drain_minus ladder_17 low_tail vss sg13_lv_nmos w=16u l=1u ng=4
-XMlow_latch_n_plus low_set_b low_reset_b low_drain_plus vss sg13_lv_nmos w=2u l=0.3u
-XMlow_latch_n_minus low_reset_b low_set_b low_drain_minus vss sg13_lv_nmos w=2u l=0.3u
-XMlow_latch_p_plus low_set_b low_reset_b vdd vdd sg13_lv_pmos w=2u l=0.3u
-XMlow_latch_p_minus low_reset_b low_set_b vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMlow_in_plus low_drain_plus low_amp_plus low_tail vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMlow_in_minus low_drain_minus low_amp_minus low_tail vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMlow_latch_n_plus low_set_b low_reset_b low_drain_plus vss sg13_lv_nmos w=4u l=0.5u
+XMlow_latch_n_minus low_reset_b low_set_b low_drain_minus vss sg13_lv_nmos w=4u l=0.5u
+XMlow_latch_p_plus low_set_b low_reset_b vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMlow_latch_p_minus low_reset_b low_set_b vdd vdd sg13_lv_pmos w=4u l=0.5u
 XMlow_pre_set low_set_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_pre_reset low_reset_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_pre_plus low_drain_plus clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_pre_minus low_drain_minus clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * LOWER EDGE LATCH AND DRIVER
-XMlow_q_p1 low_q low_set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMlow_q_p2 low_q low_q_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMlow_q_n1 low_q low_set_b low_q_mid vss sg13_lv_nmos w=0.6u l=0.13u
-XMlow_q_n2 low_q_mid low_q_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMlow_qb_p1 low_q_b low_reset_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMlow_qb_p2 low_q_b low_q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMlow_qb_n1 low_q_b low_reset_b low_qb_mid vss sg13_lv_nmos w=0.6u l=0.13u
-XMlow_qb_n2 low_qb_mid low_q vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMlow_set_n low_set low_set_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMlow_set_p low_set low_set_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMlow_reset_n low_reset low_reset_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMlow_reset_p low_reset low_reset_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMlow_q_p1 low_q_top low_reset vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlow_q_p2 low_q low_q_b low_q_top vdd sg13_lv_pmos w=1u l=0.13u
+XMlow_q_n1 low_q low_reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlow_q_n2 low_q low_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlow_qb_p1 low_qb_top low_set vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlow_qb_p2 low_q_b low_q low_qb_top vdd sg13_lv_pmos w=1u l=0.13u
+XMlow_qb_n1 low_q_b low_set vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlow_qb_n2 low_q_b low_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMlow_out_p lo low_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_out_n lo low_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
