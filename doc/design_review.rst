@@ -21,8 +21,9 @@ Findings of the plan review
      - A plain common-source stage behind a lossless match is potentially unstable, with mu near 0.1 at
        0.1 GHz and near 0.6 in band.
      - high
-     - The core is cascoded and a lossy shunt (rppd and 30 nH) sits at the port. mu is still below 1 near
-       0.8 GHz, so the row is open (see the design notes).
+     - The core is cascoded and a lossy shunt (rppd and 30 nH) sits at the port. These left mu at 0.83,
+       so a series R-C (49 ohm, 7.4 pF) damps the node between the core and its cascode, where the
+       negative resistance arises. mu is 1.13 to 1.17 over the corners and codes.
      - stability bench, row mu, every corner and trim code
    * - R2
      - Port 2 at dc 0 in place of the drain load leaves the core without current, so mu passes on a dead
@@ -34,15 +35,17 @@ Findings of the plan review
    * - R3
      - Replica and ladder devices drawn at the core's length give about 16% of window error at 3 sigma.
      - high
-     - The ladder current comes from long-channel mirrors (L = 2 um, 76 um of width in 19 instances), and
-       Mref and the replica are four instances of 22 um each.
+     - The ladder current comes from long-channel mirrors (L = 2 um, 76 um of width in 19 instances) under a
+       cascode that holds their drain at the bench diode's voltage, and Mref and the replica are four
+       instances of 22 um each. The trim DAC sums under a cascode too.
      - edges bench, rows edge_high and edge_low with 30 samples
    * - R4
      - A cold settle of 1.5 us from the ambient state leaves the gate short, so a good part fails the
        self-test.
      - high
-     - pre closes a switch across Rb and the replica's gate resistor for the first 10 clock cycles of
-       each cold settle, and the selftest bench starts with mode = 0.
+     - pre closes transmission gates across Rb and the replica's gate resistor for the first 10 clock
+       cycles of each cold settle. The gate is within 0.1 mV after 15 cycles at slow_cold, and the cold
+       settle is 25 cycles. The selftest bench starts with mode = 0.
      - selftest bench (gate_residual_mv), rows main_typ and main
    * - R5
      - With S1 only a DC pull-down, the ambient port sees the match network and misses -12 dB.
@@ -73,7 +76,8 @@ Findings of the plan review
    * - R10
      - The CPU tally left out the faults and the longer selftest.
      - medium
-     - The fault is aimed at the rf bench. The selftest is timed on its first run.
+     - The circuit fault is aimed at the rf bench and the logic fault at the sequencer's bench. The
+       selftest took 17 CPU minutes a corner and an edges sample about 55 s.
      - CI wall time, printed by .ci/run
 
 Cases of the second review

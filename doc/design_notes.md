@@ -73,6 +73,36 @@ The DAC now sums into a node held near the bench diode's voltage by a cascode, b
 the ladder cascode's kind. The replica against the ladder current is then 1.024 (typ), 1.046 (fast_cold),
 0.991 (slow_cold) and 0.999 (slow_hot), where it was 1.118, 1.206, 1.021 and 1.037.
 
+## Window comparator
+
+- Ladder current too high. The core's ladder mirror gave 1.24 of its intended current at typ (1.16 to 1.31
+  over the corners), because its drain sat at 0.84 V against 0.30 V on its diode, at about 0.5% for every
+  10 mV in weak inversion. A cascode in the window now holds lad at the diode's voltage, biased by a copy of the
+  bench diode and a copy of the cascode fed from an rppd resistor. A first bias resistor of rhigh gave only
+  3.1 uA and left the ladder 0.945 to 1.0 of nominal. With the rppd bias the ladder is within +0.3% at typ,
+  -2.7% at the slow corners and +2.6% at fast_cold. The rest follows the bias resistor's current, and a mirrored
+  bias inside acl_core would remove it.
+- Kickback. The StrongARM inputs, fed straight from the taps (4 to 6 kohm), moved by 0.3 to 1 V at each clock
+  edge, and a 7.4 minute run at typ never switched hi or lo. An RC filter at each input gave an offset that
+  swung from -4% to +2% with the capacitor, and a preamplifier without cascodes still passed the kick
+  through its gate-drain capacitance (+1.9 and +2.4%). A static cascoded preamplifier with a capacitor on each
+  output now sits ahead of each StrongARM. With the clock running, the core gate moves by 1 to 3 uV and rep by
+  0.4 to 1.5 mV.
+- Hysteresis of 1.4 to 1.9% on both edges. set_b and reset_b drove the latch directly, so the latch state
+  changed their loads. Each now drives one identical inverter into a NOR latch.
+- Comparator offset of 1.0% (sigma) in the first 30-sample run at typ. Runs with mismatch turned off by group
+  split it between the preamplifier pair and the StrongARM latch. The pair went to 32 um2 and the latch devices
+  to 4/0.5 um, with a preamplifier gain of about 6, and the offset fell to 0.5 to 0.6%.
+- The edges bench's rep_error measure failed as a .meas param ("insertnumber: fails"). The arithmetic is now in
+  the control section.
+
+The edges bench at 30 samples (schematic) gives the upper edge within 9.5 to 21.8% and the lower within -19.6
+to -9.4% (mean plus and minus 3 sigma) over the four corners. A sample takes about 55 s of CPU.
+
+The replica's own error against I_T, before the DAC cascode, was 13.1% (typ) and 24.8% (fast_cold) in mean
+with a sigma of 3.1 to 3.8%. After it, nominal runs give 2.7% and 7.3%. The mismatch samples were not rerun, so
+the replica is not yet shown inside 8% at 3 sigma.
+
 ## Noise match, abs(Gamma_opt - S11*)
 
 The noise_match bench prints 0.234 at typ and 0.220 to 0.243 at the other corners (schematic, code 8), with
