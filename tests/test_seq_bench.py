@@ -59,7 +59,7 @@ def test_clean_copy_passes(tmp_path):
 @pytest.mark.parametrize("patch, message", [
     ("seq_bug_fault2_ignores_hi.patch", "FAIL hi bridged to lo: fault code = 0, expected 4"),
     ("seq_bug_read_on_next_pulse.patch", "FAIL last cold decision high: fault code = 0, expected 2"),
-    ("seq_bug_pre_whole_settle.patch", "FAIL good part: pre cycles = 75, expected 10"),
+    ("seq_bug_pre_whole_settle.patch", "FAIL good part: pre cycles = 25, expected 10"),
 ])
 def test_bench_catches_bug(tmp_path, patch, message):
     bench = run_bench(copy_project(tmp_path, patch), "seq_bench")
