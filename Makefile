@@ -2,7 +2,7 @@ CONFIG := signoff/arl_cold_load.toml
 CORNER ?= typ
 SEQ_NETLIST := build/acl_seq/acl_seq.spice
 
-.PHONY: all seq noise sparams supply edges selftest test signoff
+.PHONY: all seq noise sparams match supply edges selftest test signoff
 
 all: seq
 
@@ -18,6 +18,9 @@ noise: seq
 
 sparams: seq
 	signoff sim $(CONFIG) stability --corner $(CORNER)
+
+match: seq
+	signoff sim $(CONFIG) noise_match --corner $(CORNER)
 
 supply: seq
 	signoff sim $(CONFIG) supply --corner typ

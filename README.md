@@ -20,7 +20,7 @@ production tester.
 
 Every figure below is from the schematic (no layout is drawn yet), at tt, 1.20 V and 27 C, from
 `signoff sim signoff/arl_cold_load.toml BENCH --corner typ` on the circuit of this commit. The edges figures
-are from 30 mismatch samples run before the trim DAC's cascode was added, which does not touch the ladder.
+are from the 30 mismatch samples of `signoff run signoff/arl_cold_load.toml` on the same circuit.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -30,8 +30,8 @@ are from 30 mismatch samples run before the trim DAC's cascode was added, which 
 | mu, least over 0.1 to 10 GHz and all 16 codes | 1.149 | at least 1 | stability |
 | Gamma_in with the load, most over 0.1 to 10 GHz | 0.9905 | below 1 | stability |
 | Te spread over 1.08 to 1.32 V | 2.5 K | 20 K | supply |
-| upper window edge, mean and 3 sigma of 30 samples | 15.9%, 12.9 to 18.9% | 7 to 23% | edges |
-| lower window edge, mean and 3 sigma of 30 samples | -14.5%, -17.2 to -11.7% | -23 to -7% | edges |
+| upper window edge, mean plus and minus 3 sigma of 30 samples | 13.0 to 18.1% | 7 to 23% | edges |
+| lower window edge, mean plus and minus 3 sigma of 30 samples | -17.8 to -11.7% | -23 to -7% | edges |
 | supply current, largest state (cold, self-test running) | 9.35 mA | 14 mA | selftest |
 | self-test from mode = 0 at code 8 | pass, code 0 | pass, code 0 | selftest |
 | abs(Gamma_opt - S11*) at 1.4 GHz | 0.239 | (reported) | noise_match |
@@ -64,6 +64,6 @@ Verilog installed. `signoff` is the project's sign-off, and only a last line of 
     .ci/run                     # build, tests, sign-off of every configuration and the open items
     make seq && make test       # the sequencer netlist and the tests alone
 
-`make noise`, `make sparams` and `make selftest` run the rf, stability and selftest benches at one corner
+`make noise`, `make sparams`, `make match` and `make selftest` run the rf, stability, noise_match and selftest benches at one corner
 (CORNER=typ by default) and print their figures. Design notes are in doc/design_notes.md and the review table
 in doc/design_review.rst.
