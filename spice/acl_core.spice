@@ -16,7 +16,6 @@ XCmid middamp vss cap_cmim w=70u l=70u  ; 7.4 pF
 * Rb keeps the bias network out of the band noise (about 1 K)
 XRb vref gate vss rhigh w=0.5u l=7.4u b=0
 * Each precharge switch is a transmission gate, because near 0.58 V at slow_cold an nMOS alone is barely on.
-* The two halves also cancel most of each other's charge at release.
 XSpre_bn vref pre gate vss sg13_lv_nmos w=40u l=0.13u ng=8
 XSpre_bp vref preb gate vdd sg13_lv_pmos w=40u l=0.13u ng=8
 XMpre_n preb pre vss vss sg13_lv_nmos w=2u l=0.13u
@@ -67,7 +66,7 @@ XCcas vcas vss cap_cmim w=30u l=30u
 XMb ibias ibias vss vss sg13_lv_nmos w=75u l=2u ng=75
 
 * TRIM DAC
-* 30 fixed units (0.8) and binary 1, 2, 4, 8 units of 0.4/15, steered into pdiode or dumped to vdd
+* 30 fixed units (0.8) and binary 1, 2, 4, 8 units of 0.4/15, steered into dac_sum or dumped to vdd
 XMu0 dac_sum ibias vss vss sg13_lv_nmos w=60u l=2u ng=60
 XMu1 d1 ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
 XMu2 d2 ibias vss vss sg13_lv_nmos w=4u l=2u ng=4
