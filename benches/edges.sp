@@ -21,15 +21,16 @@ Vss vss 0 0
 Iibias vdd ibias {ibias_nominal}
 Xmatch rfin gate vss acl_match
 Rport rfin vss 50
-Xsource src vss acl_inductor ind=0.7n
+Xsource src vss acl_inductor ind=1.3n
 Xload drain vdd vss acl_load
-Xcore rfin gate src drain ibias vss vss vss vdd vdd vss replica lad vdd vss acl_core
+Xcore rfin gate src drain ibias vss vss vss vdd vdd vss replica ladder_sense nbias vdd vss acl_core
+Vladder lad ladder_sense 0
 
 * The replica is read at its window voltage, and the window takes the bench current in its place.
 Vreplica vdd replica 0.25
 
 * BENCH CURRENT
-* The sweep reaches rep through a copy of the replica's cascode, so rep keeps the replica's drain.
+* The sweep reaches rep through a cascode, so the swept current does not depend on rep.
 Vcascode cascode vss {0.69*vdd}
 XMsweep rep cascode sweep vss sg13_lv_nmos w=88u l=0.13u ng=16
 Isweep sweep vss PWL(0 {low_from*target} {low_start} {low_from*target}
@@ -37,7 +38,7 @@ Isweep sweep vss PWL(0 {low_from*target} {low_start} {low_from*target}
 + {high_start + ramp_length} {(high_from + decisions*step)*target} {stop_time} {(high_from + decisions*step)*target})
 
 * WINDOW
-Xwindow rep lad clk_cmp vdd vss hi lo acl_window
+Xwindow rep lad nbias clk_cmp vdd vss hi lo acl_window
 
 * COMPARATOR CLOCK
 * clk_cmp is high for one sequencer cycle in two, driven by sg13g2_buf_2 as in acl_seq.
@@ -55,6 +56,7 @@ Xread_high hi_read read hi rst_n vdd vss sg13g2_dfrbpq_1
 Xread_low lo_read read lo rst_n vdd vss sg13g2_dfrbpq_1
 
 .csparam target_value = {target}
+.csparam ibias_value = {ibias_nominal}
 .csparam decision_value = {decision}
 .csparam step_value = {step}
 .csparam low_value = {low_from}
@@ -71,13 +73,15 @@ Xread_low lo_read read lo rst_n vdd vss sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-save v(rep) v(xwindow.ladder_17) v(xwindow.ladder_23) v(hi_read) v(lo_read) i(vreplica)
+save v(rep) v(xwindow.ladder_17) v(lad) v(hi_read) v(lo_read) i(vreplica) i(vladder)
 
 * STATIC EDGES
 * Where rep crosses the two taps with the clock stopped, which leaves out the comparators' offsets.
 dc Isweep $&sweep_from $&sweep_to $&sweep_step
+let ladder_error = 100*(i(vladder)[0]/(ibias_value*38/37.5) - 1)
+echo "ladder_error_pct = $&ladder_error"
 let low_difference = v(rep) - v(xwindow.ladder_17)
-let high_difference = v(rep) - v(xwindow.ladder_23)
+let high_difference = v(rep) - v(lad)
 meas dc low_crossing when low_difference=0
 meas dc high_crossing when high_difference=0
 let edge_low_dc = 100*(low_crossing/target_value - 1)
@@ -103,6 +107,13 @@ let rep_error = 100*(replica_current/target_value - 1)
 echo "edge_low_pct = $&edge_low"
 echo "edge_high_pct = $&edge_high"
 echo "rep_error_pct = $&rep_error"
+
+* SELF-TEST MARGINS
+* how far the replica sits inside each edge, in percent of the target current
+let margin_high = edge_high - rep_error
+let margin_low = rep_error - edge_low
+echo "margin_high_pct = $&margin_high"
+echo "margin_low_pct = $&margin_low"
 .endc
 
 .end

@@ -3,8 +3,11 @@ noise_match: Gamma_opt of the cold-state two-port against S11* with the drain lo
 
 * SUPPLIES AND PINS
 Vdd vdd 0 {vsup}
-Iibias_a vdd ibias_a 50u
-Iibias_b vdd ibias_b 50u
+Vib vib 0 {vsup}
+Iibias_a vib ibias_a 50u
+Rib_a vib ibias_a 1meg
+Iibias_b vib ibias_b 50u
+Rib_b vib ibias_b 1meg
 Vt0 t0 0 {vsup*(floor(code/1)-2*floor(code/2))}
 Vt1 t1 0 {vsup*(floor(code/2)-2*floor(code/4))}
 Vt2 t2 0 {vsup*(floor(code/4)-2*floor(code/8))}
@@ -21,26 +24,69 @@ Vclk clk 0 0
 * TWO-PORT WITH PORT 2 AT THE DRAIN
 * The sequencer is left out and its outputs are held by sources (cold state, no precharge, clock stopped).
 Xmatch_a rfin_a gate_a 0 acl_match
-Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a vdd 0 acl_core
-XLs_a src_a 0 acl_inductor ind=0.7n
-Xwindow_a rep_a lad_a clk vdd 0 hi_a lo_a acl_window
+Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a vdd 0 acl_core
+XLs_a src_a 0 acl_inductor ind=1.3n
+Cwire_src_a src_a 0 7f
+Xwindow_a rep_a lad_a nbias_a clk vdd 0 hi_a lo_a acl_window
 V1 rfin_a 0 dc 0 ac 0 portnum 1 z0 50
 V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
 
 * ONE-PORT WITH THE LOAD IN PLACE
-* Iin_b stays at zero during sp and is raised for the ac run alone.
+* Iin_b stays at zero during sp and is raised for the ac runs alone. It adds no port source, because
+* sp gives SOpt only with exactly two.
 Xmatch_b rfin_b gate_b 0 acl_match
-Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b vdd 0 acl_core
-XLs_b src_b 0 acl_inductor ind=0.7n
+Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b vdd 0 acl_core
+XLs_b src_b 0 acl_inductor ind=1.3n
+Cwire_src_b src_b 0 7f
 Vsense_b vdd vdd_b 0
 Xload_b drain_b vdd_b 0 acl_load
-Xwindow_b rep_b lad_b clk vdd 0 hi_b lo_b acl_window
+Xwindow_b rep_b lad_b nbias_b clk vdd 0 hi_b lo_b acl_window
 Rterm_b rfin_b 0 50
 Iin_b 0 rfin_b dc 0 ac 0
+
+* corner sensors, read once before the search moves temperature and supply
+Btemp tsense 0 v=temper
+Rtemp tsense 0 1k
 
 .control
 set num_threads=1
 op
+let tcorner = v(tsense)
+let vcorner = v(vdd)
+set tcor = "$&tcorner"
+set vcor = "$&vcorner"
+
+* TRIM SEARCH
+* The rf bench's search on the one-port copy, at 27 C and 1.20 V, so that the figure belongs to the code
+* in use. reset restores the corner's temperature, so 27 C is set again after each reset.
+alterparam vsup=1.2
+set bestdb = 100
+set code = 8
+foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$kk
+  reset
+  option temp=27
+  alter iin_b acmag=1
+  ac lin 11 1.35e9 1.45e9
+  let worst = vecmax(db(2*v(rfin_b)/50 - 1))
+  if worst < $bestdb
+    set bestdb = "$&worst"
+    set code = $kk
+  end
+end
+op
+echo "search_temp_c = $&v(tsense)"
+echo "trim_code = $code"
+echo "search_s11_db = $bestdb"
+
+* BACK AT THE CORNER
+option temp=$tcor
+alterparam vsup=$vcor
+alterparam code=$code
+reset
+alter iin_b acmag=0
+op
+echo "temp_c = $&v(tsense)"
 let iport = -1000*i(v2)
 let iload = 1000*i(vsense_b)
 let err = 100*abs(iport/iload - 1)

@@ -88,8 +88,13 @@ reset
 op
 let supply_ambient = -1000*i(vdd)
 echo "supply_ambient_ma = $&supply_ambient"
+noise v(rfin) Iin lin 21 1.35e9 1.45e9
+setplot previous
+wrdata te_noise_ambient.dat onoise_spectrum
 ac lin 21 1.35e9 1.45e9
-let s11_ambient_db = vecmax(db(2*v(rfin)/50 - 1))
+let s11_ambient = 2*v(rfin)/50 - 1
+wrdata te_s11_ambient.dat s11_ambient
+let s11_ambient_db = vecmax(db(s11_ambient))
 echo "s11_ambient_db = $&s11_ambient_db"
 .endc
 .end

@@ -21,19 +21,21 @@ Vclk clk 0 0
 * TWO-PORT WITH PORT 2 AT THE DRAIN
 * The sequencer is left out and its outputs are held by sources (cold state, no precharge, clock stopped).
 Xmatch_a rfin_a gate_a 0 acl_match
-Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a vdd 0 acl_core
-XLs_a src_a 0 acl_inductor ind=0.7n
-Xwindow_a rep_a lad_a clk vdd 0 hi_a lo_a acl_window
+Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a vdd 0 acl_core
+XLs_a src_a 0 acl_inductor ind=1.3n
+Cwire_src_a src_a 0 7f
+Xwindow_a rep_a lad_a nbias_a clk vdd 0 hi_a lo_a acl_window
 V1 rfin_a 0 dc 0 ac 1 portnum 1 z0 50
 V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
 
 * ONE-PORT WITH THE LOAD IN PLACE
 Xmatch_b rfin_b gate_b 0 acl_match
-Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b vdd 0 acl_core
-XLs_b src_b 0 acl_inductor ind=0.7n
+Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b vdd 0 acl_core
+XLs_b src_b 0 acl_inductor ind=1.3n
+Cwire_src_b src_b 0 7f
 Vsense_b vdd vdd_b 0
 Xload_b drain_b vdd_b 0 acl_load
-Xwindow_b rep_b lad_b clk vdd 0 hi_b lo_b acl_window
+Xwindow_b rep_b lad_b nbias_b clk vdd 0 hi_b lo_b acl_window
 V3 rfin_b 0 dc 0 ac 0 portnum 3 z0 50
 
 .control
@@ -60,13 +62,18 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let delta = S_1_1*S_2_2 - S_1_2*S_2_1
   let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
   let mumin_k = vecmin(mu)
-  let gmax_k = vecmax(mag(S_3_3))
-  echo "code $kk mu_min $&mumin_k gamma_in_max $&gmax_k"
+  let gamma_k = mag(S_3_3)
+  let gmax_k = vecmax(gamma_k)
+  let fmu_k = vecmax(real(frequency)*(mu le mumin_k))/1e9
+  let fgamma_k = vecmax(real(frequency)*(gamma_k ge gmax_k))/1e9
+  echo "code $kk mu_min $&mumin_k at $&fmu_k GHz gamma_in_max $&gmax_k at $&fgamma_k GHz"
   if mumin_k < $mumin
     set mumin = "$&mumin_k"
+    set fmu = "$&fmu_k"
   end
   if gmax_k > $gmax
     set gmax = "$&gmax_k"
+    set fgamma = "$&fgamma_k"
   end
 end
 echo "idrain_port_ma = $iport8"
@@ -77,6 +84,8 @@ if $ierr > 5
   quit 1
 end
 echo "mu_min = $mumin"
+echo "mu_min_ghz = $fmu"
 echo "gamma_in_max = $gmax"
+echo "gamma_in_max_ghz = $fgamma"
 .endc
 .end

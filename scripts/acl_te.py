@@ -127,6 +127,9 @@ def parse_arguments(argv):
     parser.add_argument("--band", type=float, nargs=2, default=[1.35e9, 1.45e9],
                         metavar=("LOW", "HIGH"), help="band in Hz, both edges included")
     parser.add_argument("--at", type=float, default=1.4e9, help="spot frequency in Hz")
+    parser.add_argument("--name", default="", help="prefix of the printed figure names, such as ambient")
+    parser.add_argument("--physical", type=float, metavar="CELSIUS",
+                        help="also print the in-band difference of Te from this physical temperature")
     arguments = parser.parse_args(argv)
 
     if arguments.spread:
@@ -138,6 +141,12 @@ def parse_arguments(argv):
         parser.error("--z0 must be positive")
     if not arguments.band[0] < arguments.band[1]:
         parser.error("--band LOW must be below HIGH")
+    if arguments.physical is not None and not arguments.physical > -273.15:
+        parser.error("--physical must lie above absolute zero")
+    if arguments.physical is not None and arguments.spread:
+        parser.error("--physical takes a single NOISE SPARAM pair")
+    if arguments.name and not arguments.name.isidentifier():
+        parser.error("--name must be a plain word")
     return arguments
 
 
@@ -146,7 +155,13 @@ def single(arguments):
     frequency, temperature = available_temperature(noise_path, sparam_path, arguments.z0)
     mask = band_mask(frequency, arguments.band, noise_path)
     spot = temperature_at(frequency, temperature, arguments.at, noise_path)
-    return [("te_max_k", float(np.max(temperature[mask]))), ("te_1g4_k", spot)]
+    figures = [("te_max_k", float(np.max(temperature[mask]))), ("te_1g4_k", spot)]
+
+    # Signed difference at the band point farthest from the physical temperature
+    if arguments.physical is not None:
+        difference = temperature[mask] - (arguments.physical + 273.15)
+        figures.append(("te_difference_k", float(difference[np.argmax(np.abs(difference))])))
+    return figures
 
 
 def spread(arguments):
@@ -174,8 +189,9 @@ def main(argv=None):
         print(f"acl_te: {fault}", file=sys.stderr)
         return 1
 
+    prefix = f"{arguments.name}_" if arguments.name else ""
     for name, value in figures:
-        print(f"{name} = {value:.4f}")
+        print(f"{prefix}{name} = {value:.4f}")
     return 0
 
 

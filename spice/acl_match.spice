@@ -4,12 +4,19 @@
 XCblk rfin n1 cap_cmim w=81.6u l=81.6u
 
 * INPUT MATCH
-* Cp and Lg take the device's Gamma_opt to the port, and resonate near 1.4 GHz with the gate grounded
-XCp n1 vss cap_cmim w=29.4u l=29.4u  ; 1.3 pF
-XLg n1 gate acl_inductor ind=8.9n
+* Cp and Lg take the device's input impedance to 50 ohm, and Gamma_opt with it
+XCp n1 vss cap_cmim w=21.5u l=21.5u  ; 0.70 pF
+XLg n1 gate acl_inductor ind=8.2n
 
 * LOW-FREQUENCY SHUNT
 * lossy below about 0.5 GHz, where the port would otherwise see a reactive network
 XRs rfin nlf vss rppd w=20u l=0.5u b=0
 XLlf nlf vss acl_inductor ind=30n
+
+* WIRE LOADS
+* Estimates from the metal's area and fringe capacitance (TopMetal2 3.2 aF/um2 and 31 aF/um an edge,
+* TopMetal1 5.6 aF/um2 and 37 aF/um an edge). The core's own wiring comes from its extraction.
+Cwire_rfin rfin vss 15f  ; 150 um of TopMetal2, 10 um wide, port to Cblk and to S2
+Cwire_n1 n1 vss 5f  ; 50 um of TopMetal2, 10 um wide, Cblk to Cp and Lg
+Cwire_gate gate vss 10f  ; 100 um of TopMetal1, 5 um wide, Lg to the core's gate pin
 .ends acl_match

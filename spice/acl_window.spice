@@ -1,4 +1,4 @@
-.subckt acl_window rep lad clk vdd vss hi lo
+.subckt acl_window rep lad nbias clk vdd vss hi lo
 
 * REPLICA RESISTOR
 * Twenty series groups of twelve ladder units in parallel, so every unit carries the ladder current at I_T.
@@ -266,21 +266,12 @@ XRladder_19 ladder_18 ladder_19 vss rppd w=2u l=1.65u b=0
 XRladder_20 ladder_19 ladder_20 vss rppd w=2u l=1.65u b=0
 XRladder_21 ladder_20 ladder_21 vss rppd w=2u l=1.65u b=0
 XRladder_22 ladder_21 ladder_22 vss rppd w=2u l=1.65u b=0
-XRladder_23 ladder_22 ladder_23 vss rppd w=2u l=1.65u b=0
-
-* LADDER CASCODE
-* The core's ladder mirror works in weak inversion, where its current rises by about 5% for every 0.1 V of drain
-* voltage above its diode. The cascode holds lad near the bench diode's voltage, not near vdd - 0.29 V.
-XMcascode ladder_23 cascode_gate lad vss sg13_lv_nmos w=38u l=1u ng=38  ; weak inversion, so the stack fits at 1.08 V
-XMcascode_copy cascode_gate cascode_gate stack vss sg13_lv_nmos w=4u l=1u ng=4  ; cascode / 9.5 at 5.3 uA
-XMdiode_copy stack stack vss vss sg13_lv_nmos w=8u l=2u ng=8  ; bench diode fingers at its density
-XRcascode_bias vdd cascode_gate vss rppd w=0.5u l=50u b=3  ; 5.3 uA at typ
-XCcascode cascode_gate vss cap_cmim w=10u l=10u
+XRlad ladder_22 lad vss rppd w=2u l=1.65u b=0
 
 * UPPER EDGE PREAMPLIFIER
 * The preamplifiers keep the StrongARM kickback off the taps and rep. Without them the taps, at 4 to 6 kohm,
 * moved by over 0.3 V at each clock edge and the decisions followed the kick rather than the input.
-XMhigh_amp_plus high_amp_inner_minus ladder_23 high_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8  ; 1 mV pair offset at 1 sigma
+XMhigh_amp_plus high_amp_inner_minus lad high_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8  ; 1 mV pair offset at 1 sigma
 XMhigh_amp_minus high_amp_inner_plus rep high_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8
 XMhigh_amp_cascode_plus high_amp_plus vdd high_amp_inner_plus vss sg13_lv_nmos w=8u l=0.3u ng=2  ; keeps the output swing off the inputs
 XMhigh_amp_cascode_minus high_amp_minus vdd high_amp_inner_minus vss sg13_lv_nmos w=8u l=0.3u ng=2
@@ -288,7 +279,7 @@ XRhigh_amp_load_plus vdd high_amp_plus vss rhigh w=2u l=30u b=0  ; 20 kohm, gain
 XRhigh_amp_load_minus vdd high_amp_minus vss rhigh w=2u l=30u b=0
 XChigh_amp_plus high_amp_plus vdd cap_cmim w=14u l=14u  ; holds the StrongARM gates while it decides
 XChigh_amp_minus high_amp_minus vdd cap_cmim w=14u l=14u
-XMhigh_amp_tail high_amp_tail stack vss vss sg13_lv_nmos w=36u l=2u ng=36  ; 4.5 x diode copy, 24 uA
+XMhigh_amp_tail high_amp_tail nbias vss vss sg13_lv_nmos w=36u l=2u ng=36  ; 0.48 of the bench diode, 24 uA
 
 * LOWER EDGE PREAMPLIFIER
 XMlow_amp_plus low_amp_inner_minus rep low_amp_tail vss sg13_lv_nmos w=32u l=1u ng=8
@@ -299,7 +290,7 @@ XRlow_amp_load_plus vdd low_amp_plus vss rhigh w=2u l=30u b=0
 XRlow_amp_load_minus vdd low_amp_minus vss rhigh w=2u l=30u b=0
 XClow_amp_plus low_amp_plus vdd cap_cmim w=14u l=14u
 XClow_amp_minus low_amp_minus vdd cap_cmim w=14u l=14u
-XMlow_amp_tail low_amp_tail stack vss vss sg13_lv_nmos w=36u l=2u ng=36
+XMlow_amp_tail low_amp_tail nbias vss vss sg13_lv_nmos w=36u l=2u ng=36
 
 * UPPER EDGE COMPARATOR
 * hi is asserted when rep falls below the 23-unit tap, that is when the replica current exceeds 1.15 I_T.
@@ -362,5 +353,12 @@ XMlow_qb_n1 low_q_b low_set vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMlow_qb_n2 low_q_b low_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMlow_out_p lo low_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_out_n lo low_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* WIRE LOADS
+* Estimates from Metal3 (12 aF/um2, 31 aF/um an edge) and Metal2 (18 aF/um2, 35 aF/um an edge).
+Cwire_rep rep vss 15f  ; 200 um of Metal3, 1 um wide, from the core
+Cwire_lad lad vss 15f  ; 200 um of Metal3, 1 um wide, from the core
+Cwire_low_tap ladder_17 vss 5f  ; 60 um of Metal2, 0.5 um wide, to the lower preamplifier
+Cwire_high_tap lad vss 5f  ; 60 um of Metal2, 0.5 um wide, to the upper preamplifier
 
 .ends acl_window

@@ -147,6 +147,43 @@ def test_z0_scales_temperature(simulate):
     assert values["te_1g4_k"] == pytest.approx(HOT / 2, rel=TOLERANCE)
 
 
+# PHYSICAL TEMPERATURE
+
+@pytest.mark.parametrize("temperature", [COLD, HOT])
+def test_resistor_at_physical_temperature_has_no_difference(simulate, temperature):
+    noise, sparam = simulate("te_resistor.sp", rdut=50, tdut=temperature)
+    values = figures(run_te(noise, sparam, "--name", "ambient", "--physical", temperature - 273.15))
+
+    assert set(values) == {"ambient_te_max_k", "ambient_te_1g4_k", "ambient_te_difference_k"}
+    assert abs(values["ambient_te_difference_k"]) < TOLERANCE * temperature
+
+
+@pytest.mark.parametrize("resistor, physical", [(HOT, COLD), (COLD, HOT)])
+def test_difference_keeps_its_sign(simulate, resistor, physical):
+    noise, sparam = simulate("te_resistor.sp", rdut=120, tdut=resistor)
+    values = figures(run_te(noise, sparam, "--physical", physical - 273.15))
+
+    assert values["te_difference_k"] == pytest.approx(resistor - physical, rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("series, shunt", [(HOT, COLD), (COLD, HOT)])
+def test_difference_takes_farthest_band_point(simulate, series, shunt):
+    noise, sparam = simulate("te_tank.sp", t1=series, t2=shunt)
+    edges = [tank_temperature(frequency, series, shunt) for frequency in (1.35e9, 1.45e9)]
+    physical = min(edges) + 0.25 * (max(edges) - min(edges))
+    values = figures(run_te(noise, sparam, "--physical", physical - 273.15))
+
+    assert values["te_difference_k"] == pytest.approx(max(edges) - physical, rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("option", [["--physical", "warm"], ["--physical", "-300"], ["--name", "cold load"]])
+def test_bad_physical_options_fail(good, option):
+    completed = run_te(*good, *option)
+
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+
+
 # SPREAD
 
 @pytest.mark.parametrize("order", [1, -1])

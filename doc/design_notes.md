@@ -120,6 +120,56 @@ the two reflections are not yet equal.
 The next step is in acl_core: a bias point or device width that puts Gamma_opt on S11* at Ls near 0.7 nH, or a
 reactive element in series with Ramb so that the ambient tank no longer fixes Cp and Lg.
 
+## Replica error against the target current
+
+The replica ran 2.7% (typ) to 7.3% (fast_cold) above the target current in operating-point runs of the analog
+blocks, and 2.0% to 3.5% below it at the slow corners. Sense points in the same runs split the error into
+three parts, each a drain-voltage effect:
+
+| Part | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| trim DAC against its nominal | -0.4% | -3.5% | -4.2% | +2.0% |
+| pMOS mirror, Mpo against 12 Mpd | 0.0% | -0.8% | -1.0% | +0.7% |
+| replica against Mref | +3.2% | +2.3% | +1.8% | +4.5% |
+
+- The DAC's summing node sat 8 mV (typ) to 77 mV (slow_cold) below the bench diode and 36 mV above it at
+  fast_cold. pdiode was only 0.34 V at the slow corners, so the DAC cascode was in triode there, and its gate
+  came from an rppd-fed stack whose current followed the resistor. The bench current now passes a copy of the
+  DAC and ladder cascodes (38 um, L = 1 um) on its way into the diode, so the ibias pin is the cascodes' gate.
+  A wider pMOS mirror at L = 1 um lifts pdiode to 0.50 V at slow_cold. The DAC is then -0.03%, -0.45%,
+  -0.64% and +0.36% off at typ, slow_hot, slow_cold and fast_cold.
+- The pMOS mirror has a low-voltage cascode (Mpdc, Mpoc on vcp from a pMOS diode fed by four DAC units), and
+  its ratio error is below 0.13% at every corner.
+- Mref's cascode has its drain at vref, about 0.2 V above its source, while the replica's cascode has
+  0.65 V across it. Through DIBL at L = 0.13 um the replica's cascode sat 11 to 46 mV lower in Vgs, so the
+  replica's drain was higher than Mref's. We tried three fixes:
+  - Longer cascodes (L = 0.5 um) on Mref and the replica. Mref's cascode went into triode at fast_cold, where
+    vref is 0.46 V and rmid 0.41 V, and the replica ran 7 to 14% high there.
+  - A separate, higher gate for Mref's cascode from a tap on the divider. The offset needed runs from 8 mV
+    (slow_cold) to 85 mV (fast_cold), which no fixed share of vdd follows.
+  - A five-transistor amplifier that holds repmid at rmid through the replica's cascode gate (kept). Its
+    systematic offset, from the 0.3 V between its output and its diode, left the replica 1.0% low at every
+    corner. The output-side load is 5% narrow to cancel it.
+- The replica is now -0.01%, -0.20%, -0.48% and +0.22% off the target at typ, slow_hot, slow_cold and
+  fast_cold (schematic, a transient 1.3 us after the cold state is selected, with the precharge). The ladder
+  current is +0.36%, +0.05%, -0.08% and +0.66% off its nominal.
+
+The ladder cascode moved from the window into acl_core on the same gate as the DAC cascode, and the window's
+preamplifier tails take the bench diode's voltage on the new port nbias. The window no longer carries a bias
+stack of its own.
+
+The first 30-sample edges run with this bias (schematic, typ) gave a replica error of -0.26% with a sigma of
+3.43%, an upper margin of 16.0% (4.9 sigma) and a lower margin of 14.2% (4.3 sigma). That run was voided by
+the sign-off because the static upper edge still probed the window's old tap name, which the window now
+takes as its port lad. The swept figures above were read from its 30 logs.
+
+## Ambient noise temperature
+
+The rf bench now takes Te of the ambient state as well and prints its difference from the physical
+temperature. At typ it is +1.08 K, just over the 1 K that a passive termination should show. A run with S2
+twice as wide gave +0.69 K and one with S1 twice as wide +0.97 K, and an ideal resistor in place of Ramb
+changed nothing, so most of the excess is the channel noise of S2 in triode.
+
 ## Sign-off tool
 
 - A subcircuit that a listed cell uses must be defined in a listed cell or the kit. The lumped inductor is
