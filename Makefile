@@ -2,7 +2,7 @@ CONFIG := signoff/arl_cold_load.toml
 CORNER ?= typ
 SEQ_NETLIST := build/acl_seq/acl_seq.spice
 
-.PHONY: all seq noise sparams match supply edges selftest test signoff
+.PHONY: all seq noise sparams match supply edges selftest test signoff layout extract layout-png
 
 all: seq
 
@@ -11,6 +11,35 @@ seq: $(SEQ_NETLIST)
 
 $(SEQ_NETLIST): rtl/acl_seq.sv rtl/acl_seq.tcl scripts/seq_netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/acl_seq.tcl
+
+# DRAWN CORE
+LAYOUT_GDS := build/layout/acl_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/acl_core.py
+	$(KLAYOUT) -r layout/acl_core.py
+
+EXTRACTED := build/extracted/acl_core_merged.spice
+MAGIC_CONFIG := build/extract/acl_core.toml
+
+extract: $(EXTRACTED)
+
+# signoff extract hands back the configuration's own netlist once it names one, so Magic's netlist comes
+# from a copy of the configuration without its extracted key.
+$(MAGIC_CONFIG): signoff/acl_core.toml
+	mkdir -p $(dir $@)
+	grep -v '^extracted = ' signoff/acl_core.toml > $@
+
+# Magic writes one transistor a finger. The merge keeps its capacitors and gives each schematic transistor
+# one multiplied device, which simulates as fast as the schematic.
+$(EXTRACTED): $(LAYOUT_GDS) $(MAGIC_CONFIG) spice/acl_core.spice scripts/merge_fingers.py
+	signoff extract $(MAGIC_CONFIG) acl_core
+	python3 scripts/merge_fingers.py build/extracted/acl_core.spice spice/acl_core.spice $@
+
+layout-png: $(LAYOUT_GDS) layout/acl_core_png.py
+	$(KLAYOUT) -r layout/acl_core_png.py
 
 # ONE BENCH AT ONE CORNER
 noise: seq
@@ -38,3 +67,47 @@ test:
 signoff: seq
 	signoff run $(CONFIG)
 	cat signoff/pending
+
+# CROSSINGS AND MISMATCH
+# Outside CI. Every run writes to its own folder under build/crossings, so runs of one bench can go side by side.
+CROSSINGS_CONFIG := crossings/arl_cold_load_crossings.toml
+CROSSINGS_BASE := build/crossings/arl_cold_load.toml
+CROSSING_CORNERS := slow_cold fast_hot_low typ_hot_high slow_hot_bcs fast_cold_wcs
+CROSSING_BENCHES := selftest rf stability edges
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addsuffix .$(bench),$(addprefix crossing.,$(CROSSING_CORNERS))))
+CROSSING_JOBS ?= 3
+MISMATCH_CORNERS := slow_cold fast_cold
+MISMATCH_RUNS := $(addprefix mismatch.,$(MISMATCH_CORNERS))
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 2
+
+.PHONY: crossings mismatch crossings-mismatch crossings-base
+
+# The sign-off configuration without its name, so that the crossings get their own name and folders.
+crossings-base:
+	mkdir -p build/crossings
+	awk '/^\[/ {table = 1} !(table == 0 && /^name *=/)' $(CONFIG) > $(CROSSINGS_BASE)
+	signoff validate $(CROSSINGS_CONFIG)
+
+crossings: seq crossings-base
+	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS)
+
+mismatch: seq crossings-base
+	$(MAKE) -k -j$(MISMATCH_JOBS) $(MISMATCH_RUNS)
+	python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS))
+
+# Both sets on one pool of CROSSING_JOBS, the long mismatch runs first.
+crossings-mismatch: seq crossings-base
+	$(MAKE) -k -j$(CROSSING_JOBS) $(MISMATCH_RUNS) $(CROSSING_RUNS)
+	python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS))
+
+# crossing.CORNER.BENCH; the edges bench runs its nominal sample alone.
+crossing.%:
+	signoff sim $(CROSSINGS_CONFIG) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*)) \
+	  --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	  status=$$?; tail -n 4 build/crossings/$*.log; exit $$status
+
+mismatch.%:
+	signoff sim $(CROSSINGS_CONFIG) edges --corner $* --samples $(MISMATCH_SAMPLES) -j 1 \
+	  --out build/crossings/mismatch.$* > build/crossings/mismatch.$*.log 2>&1; \
+	  status=$$?; tail -n 4 build/crossings/mismatch.$*.log; exit $$status
