@@ -1,5 +1,14 @@
 selftest: whole top from mode = 0 through the self-test sequence at code 8
-.param tclk=20n tedge=0.2n trst=100n tstart=300n
+.param tclk=20n tedge=0.2n trst=20n tstart=60n
+
+* SEQUENCER TIMING
+* Both counts must equal those of rtl/acl_seq.sv, cold_settle as COLD_SETTLE and sequence as the
+* sequence_cycles that the sequencer's own bench prints. The run stops two cycles after busy falls.
+.param cold_settle=20
+.param sequence=57
+.param tstop={tstart + (sequence + 2)*tclk}
+.csparam cold_settle_time={cold_settle*tclk}
+.csparam tstop_value={tstop}
 
 * SUPPLY AND BENCH CURRENT
 Vdd vdd 0 {vdd}
@@ -38,7 +47,9 @@ Cf2 fault2 0 10f
 .control
 set num_threads=1
 save v(vdd) v(busy) v(pass) v(fault0) v(fault1) v(fault2) v(xdut.cold) v(xdut.pre) v(xdut.clk_cmp) v(xdut.hi) v(xdut.lo) v(xdut.gate) v(xdut.rep) i(vdd)
-tran 0.1n 2.4u
+* The reset and start edges fall between clock edges, and the 0.2 ns source edges are breakpoints,
+* so a step limit of 1 ns leaves every edge resolved while the quiet half cycles go faster.
+tran 0.1n $&tstop_value 0 1n
 wrdata selftest_waves.dat v(xdut.cold) v(xdut.pre) v(xdut.clk_cmp) v(xdut.hi) v(xdut.lo) v(xdut.gate) v(xdut.rep) v(busy) v(pass)
 
 * VERDICT
@@ -60,7 +71,7 @@ meas tran t_cold_rise when v(xdut.cold)=0.6 rise=1
 meas tran t_cold_fall when v(xdut.cold)=0.6 fall=1
 let sequence_us = 1e6*(t_busy_fall - t_busy_rise)
 echo "sequence_us = $&sequence_us"
-let cold_from = t_cold_rise + 25*20e-9
+let cold_from = t_cold_rise + cold_settle_time
 let gate_to = t_cold_fall - 20e-9
 set cold_from = "$&cold_from"
 set cold_to = "$&t_cold_fall"
@@ -80,7 +91,7 @@ echo "idd_ma = $&idd_ma"
 
 * GATE SETTLE
 * residual of the core gate at the first cold decision against its value one cycle before the cold state ends
-let t_decide = t_cold_rise + 25*20e-9
+let t_decide = t_cold_rise + cold_settle_time
 set t_decide = "$&t_decide"
 meas tran vgate_decide find v(xdut.gate) at=$t_decide
 meas tran vgate_end find v(xdut.gate) at=$gate_to

@@ -1,7 +1,7 @@
 // Self-test sequencer of the cold load: settles each state, clocks the window comparators and latches the verdict.
 module acl_seq #(
-  parameter int COLD_SETTLE = 25,  // cycles from selecting the cold state to the first decision
-  parameter int AMB_SETTLE  = 25,  // cycles from selecting the ambient state to the first decision
+  parameter int COLD_SETTLE = 20,  // cycles from selecting the cold state to the first decision
+  parameter int AMB_SETTLE  = 10,  // cycles from selecting the ambient state to the first decision
   parameter int PRE         = 10,  // cycles of pre at the start of every cold settle
   parameter int DECISIONS   = 4    // comparator decisions in each state
 ) (

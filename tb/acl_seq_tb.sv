@@ -28,8 +28,8 @@ endmodule
 
 module acl_seq_tb;
 
-  localparam int COLD_SETTLE = 25;
-  localparam int AMB_SETTLE = 25;
+  localparam int COLD_SETTLE = 20;
+  localparam int AMB_SETTLE = 10;
   localparam int PRE = 10;
   localparam int DECISIONS = 4;
   localparam real HALF_PERIOD = 10.0;  // 50 MHz
@@ -402,7 +402,9 @@ module acl_seq_tb;
       wait_cycles(4);
       pulse_start();
       wait_busy(scenario);
-      wait_cycles(100);
+      // in the middle of the cold decisions
+      wait_cycles(COLD_SETTLE + DECISIONS);
+      expect_equal(scenario, "busy before the reset", int'(busy), 1);
       @(negedge clk) rst_n = 1'b0;
       #1;
       expect_equal(scenario, "busy", int'(busy), 0);

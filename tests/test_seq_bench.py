@@ -54,12 +54,34 @@ def test_clean_copy_passes(tmp_path):
     assert figure(reset, "unknown_outputs") == 0
 
 
+# SELFTEST DECK
+# The transistor-level deck hard-codes the cold settle in its measures and the sequence length in its stop time.
+
+def deck_parameter(name):
+    values = re.findall(rf"^\.param {name}=(\d+)$", (ROOT / "benches/selftest.sp").read_text(), re.M)
+    assert len(values) == 1, f"no single .param {name}=N in benches/selftest.sp"
+    return int(values[0])
+
+
+def rtl_parameter(name):
+    values = re.findall(rf"parameter int {name}\s*=\s*(\d+)", (ROOT / "rtl/acl_seq.sv").read_text())
+    assert len(values) == 1, f"no single parameter {name} in rtl/acl_seq.sv"
+    return int(values[0])
+
+
+def test_selftest_deck_follows_the_sequencer(tmp_path):
+    bench = run_bench(copy_project(tmp_path), "seq_bench")
+    assert bench.returncode == 0, bench.stderr
+    assert deck_parameter("cold_settle") == rtl_parameter("COLD_SETTLE")
+    assert deck_parameter("sequence") == figure(bench, "sequence_cycles")
+
+
 # PLANTED BUGS
 
 @pytest.mark.parametrize("patch, message", [
     ("seq_bug_fault2_ignores_hi.patch", "FAIL hi bridged to lo: fault code = 0, expected 4"),
     ("seq_bug_read_on_next_pulse.patch", "FAIL last cold decision high: fault code = 0, expected 2"),
-    ("seq_bug_pre_whole_settle.patch", "FAIL good part: pre cycles = 25, expected 10"),
+    ("seq_bug_pre_whole_settle.patch", "FAIL good part: pre cycles = 20, expected 10"),
 ])
 def test_bench_catches_bug(tmp_path, patch, message):
     bench = run_bench(copy_project(tmp_path, patch), "seq_bench")
