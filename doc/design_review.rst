@@ -115,3 +115,93 @@ Cases of the second review
      - medium
      - fault2 is set unless every ambient decision has lo = 1 and hi = 0.
      - seq_bench, bridged-output case
+
+Cases of the review of the first circuit
+----------------------------------------
+
+Figures in this table are from the extracted core (merged netlist) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R11
+     - No block carried wire capacitance, so every RF figure was from bare devices.
+     - medium
+     - acl_match, acl_load, acl_window and acl_top carry estimated wire capacitance with its basis (length,
+       metal, capacitance per area and per edge) beside each capacitor. acl_core takes its own wiring from
+       extraction.
+     - rf, stability and selftest at every corner
+   * - R12
+     - The replica ran 2.4 to 4.6% above target, and the upper self-test margin was 3.4 sigma at typ.
+     - high
+     - The error came from drain voltages in the DAC, the pMOS mirror and the replica's cascode. The bench
+       current now passes a cascode copy on its way into the diode, the pMOS mirror has a low-voltage cascode,
+       and an amplifier holds the replica's drain at Mref's. The replica is within 0.5% of target at every
+       corner in nominal runs. Mref and the replica are eight instances each, because the kit draws the length
+       once an instance.
+     - edges bench (rep_error_pct, margin_high_pct, margin_low_pct), 30 samples at typ in CI, and at
+       slow_cold and fast_cold by `make mismatch`
+   * - R13
+     - abs(Gamma_opt - S11*) was 0.24, about 10 K of Te.
+     - medium
+     - Ls 1.3 nH with a 0.15 pF gate-source cap_cmim, which lowers omega_T at the same current density, and
+       Camb in series with Ramb for the ambient state. 0.081 to 0.087 over the corners, with the search at
+       code 8 at typ.
+     - noise_match bench, stretch row noise_match at every corner
+   * - R14
+     - mu was least at 10 GHz and still falling, and extraction adds capacitance where the margin is thinnest.
+     - medium
+     - The stability bench prints the frequency of mu_min and of gamma_in_max. Both stay at 10 GHz on the
+       extracted core, with mu at 1.069 or more and gamma_in at 0.943 or less.
+     - stability bench on the extracted core at every corner
+   * - R15
+     - The window held a second copy of the cascode bias, and the ladder had 2.7% of corner error.
+     - low
+     - The ladder cascode is in acl_core with the DAC cascode, both on the ibias pin, and the window's
+       preamplifier tails take the bench diode's voltage on the port nbias. The ladder is within 0.7% of
+       nominal at every corner.
+     - edges bench (ladder_error_pct, edge_low_dc_pct, edge_high_dc_pct)
+   * - R16
+     - The ambient state's noise temperature was never shown.
+     - low
+     - The rf bench prints Te of the ambient state and its difference from the physical temperature. It is
+       0.66 to 0.92 K except at slow_hot (1.54 K), and the excess comes from the channel noise of the
+       conducting S2 in the transistor model, which S2 at twice the width halved.
+     - rf bench (ambient_te_difference_k) at every corner
+   * - R17
+     - The analog configuration listed acl_core alone, so its rf bench could not find the other cells.
+     - high
+     - signoff/acl_core.toml lists every leaf cell of the rf bench, with an empty layout for all but
+       acl_core and the sequencer by its schematic key.
+     - `signoff validate` and the te_core row of signoff/acl_core.toml
+   * - R18
+     - Re-centring the bias would lower the replica with the core, below the low edge at code 8.
+     - high
+     - The noise match keeps the core's current density (a gate-source capacitor, not a lower bias), so the
+       replica needs no scaling and reads the target at code 8.
+     - selftest at every corner, edges at typ
+   * - R19
+     - The selftest's CPU time followed simulated time, and a finger-by-finger extraction slows every run.
+     - high
+     - The selftest has a shorter lead-in and settles and a 1 ns step limit between edges. An edges sample
+       took 354 s with one device a finger and 65 s merged, so both configurations sign off on a merged
+       netlist with one multiplied device for each schematic transistor and Magic's capacitance.
+     - .ci/run prints the wall time of each configuration
+   * - R20
+     - ngspice gives SOpt only with exactly two ports, and the stability bench has three.
+     - medium
+     - noise_match keeps its two ports, runs the rf search first, and is printed at every corner by a stretch
+       row of the project's own.
+     - noise_match at every corner
+   * - R21
+     - S1's source on Mcore's source strap would short src to vss.
+     - medium
+     - S1 has its own vss strap to the substrate ring, and src stays a separate net to its pin. The planted
+       layout fault carries S1's strap onto src, and LVS reports src and vss shorted.
+     - LVS of acl_core, layout fault

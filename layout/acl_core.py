@@ -22,7 +22,7 @@ S2 = dict(w=200.0, l=0.13, ng=40)
 RAMB = dict(w=10.0, l=1.05)
 CAMB = dict(w=55.0, l=55.0)
 BUFFER = [(1.0, 2.0), (2.0, 4.0), (6.0, 12.0)]          # mode buffer stages, nMOS and pMOS width
-MREF = dict(w=22.0, l=0.13, ng=4)                       # each of Mref1..4 and Mrep1..4
+MREF = dict(w=22.0, l=0.13, ng=4)                       # four fingers of each side for every letter of the pattern
 MRC = dict(w=88.0, l=0.13, ng=16)
 MREPC = dict(w=352.0, l=0.13, ng=64)
 CREF = dict(w=60.0, l=60.0)

@@ -44,21 +44,30 @@ XMi3n amb cold2 vss vss sg13_lv_nmos w=6u l=0.13u
 XMi3p amb cold2 vdd vdd sg13_lv_pmos w=12u l=0.13u
 
 * REFERENCE AND REPLICA
-* four instances each, 11.4 um2 in all, for 2.5% current error at 1 sigma
-XMref1 rmid vref vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-XMref2 rmid vref vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-XMref3 rmid vref vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-XMref4 rmid vref vss vss sg13_lv_nmos w=22u l=0.13u ng=4
+* Eight instances each, 11.4 um2 in all. The kit draws the length once an instance, and with four the
+* replica's error against the target had a sigma of 3.8%.
+XMref1 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref2 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref3 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref4 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref5 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref6 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref7 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMref8 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
 XMrc vref vcas rmid vss sg13_lv_nmos w=88u l=0.13u ng=16
 XCref vref vss cap_cmim w=60u l=60u
 
 XRrep gate repg vss rhigh w=0.5u l=7.4u b=0
 XSpre_rn gate pre repg vss sg13_lv_nmos w=4u l=0.13u
 XSpre_rp gate preb repg vdd sg13_lv_pmos w=4u l=0.13u
-XMrep1 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-XMrep2 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-XMrep3 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-XMrep4 repmid repg vss vss sg13_lv_nmos w=22u l=0.13u ng=4
+XMrep1 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep2 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep3 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep4 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep5 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep6 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep7 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep8 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
 XMrepc rep vcas_rep repmid vss sg13_lv_nmos w=352u l=0.13u ng=64  ; wide, so the regulator has headroom for its gate
 
 * REPLICA DRAIN REGULATION

@@ -105,20 +105,29 @@ the replica is not yet shown inside 8% at 3 sigma.
 
 ## Noise match, abs(Gamma_opt - S11*)
 
-The noise_match bench prints 0.234 at typ and 0.220 to 0.243 at the other corners (schematic, code 8), with
-Gamma_opt at 0.27 and 51 degrees and the cold S11 near 0.04. Te is 73.8 K at typ, well inside the budget, but
-the two reflections are not yet equal.
+The first circuit gave 0.234 at typ and 0.220 to 0.243 at the other corners (schematic, code 8), with
+Gamma_opt at 0.27 and 51 degrees and the cold S11 near 0.04.
 
-- A larger Ls moves Gamma_opt towards S11*. With the match retuned, Ls 1.2 nH, Lg 9.5 nH, Cp 1.26 pF and Llf
-  22 nH gave 0.090 at typ and held every row at all four corners (Te 65 to 85 K, cold S11 -17 to -18 dB,
-  ambient S11 -14 to -17 dB, mu 1.14 to 1.17). The trim search then chose code 0 at every corner, so the trim
-  had no range left, and the cold S11 stretch row was lost. The match was put back.
-- Centring the cold match at a larger Ls wants a smaller Cp and Lg, and the ambient tank wants the opposite, so
-  ambient S11 fell to -9 to -11 dB.
-- A smaller Llf also moves Gamma_opt, but through loss in band (Te 76 to 81 K at 14 nH).
+- Earlier try, not kept: Ls 1.2 nH with the match retuned (Lg 9.5 nH, Cp 1.26 pF, Llf 22 nH) gave 0.090
+  at typ, but the trim search chose code 0 at every corner, because the real part of the input impedance,
+  about omega_T Ls, grew with Ls. Centring the cold match there wanted a smaller Cp and Lg, while the ambient
+  tank wanted the opposite, and ambient S11 fell to -9 to -11 dB.
+- Scratch sweeps at typ (no sequencer) showed that Ls alone rotates Gamma_opt but leaves its real part near
+  0.11 (0.116 at 1.2 nH). A gate-source cap_cmim lowers omega_T at the same current density, so the bias,
+  the replica and the supply current stay as they are, and it pulls that real part down at some cost in Te.
+  A capacitor across Ramb matched the ambient state but left the half-width Ramb fault at -12.2 to
+  -15.2 dB, so it was dropped.
+- Attempt 1 (schematic): Ls 1.3 nH, Cgs 0.34 pF, Lg 7.96 nH, Cp 0.45 pF, and Camb (4.06 pF) in series with
+  Ramb, S2 still 100 um. Every row held, with 0.063 to 0.071 over the corners, but the ambient state's
+  excess Te grew to 1.2 to 2.7 K.
+- Attempt 2 (schematic): the same with S2 at 200 um, Lg 8.1 nH and Cp 0.46 pF. 0.058 to 0.066 over the
+  corners at codes 9, 10, 10 and 5, Te 62 to 79 K, cold S11 -25.3 dB or better, ambient S11 -24.9 dB or
+  better, mu 1.14 or more, and an ambient excess of 0.74 to 1.70 K.
+- On the extracted core the match was retuned (see the next section), which took Cgs down to 0.15 pF. The
+  noise_match bench then gives 0.081 to 0.087 over the corners at codes 8, 5, 5 and 9.
 
-The next step is in acl_core: a bias point or device width that puts Gamma_opt on S11* at Ls near 0.7 nH, or a
-reactive element in series with Ramb so that the ambient tank no longer fixes Cp and Lg.
+noise_match now runs the rf bench's trim search on its loaded one-port copy before the sp run, and feeds its
+bench current through the same 1 Mohm source as the rf bench, so that both land on the same code.
 
 ## Replica error against the target current
 
@@ -163,12 +172,49 @@ The first 30-sample edges run with this bias (schematic, typ) gave a replica err
 the sign-off because the static upper edge still probed the window's old tap name, which the window now
 takes as its port lad. The swept figures above were read from its 30 logs.
 
+On the extracted core the same run gave a replica sigma of 3.81%, and margins of 3.75 and 3.98 sigma, below
+the 4 sigma that the self-test needs. Operating-point runs over 30 seeds with the mismatch of one group of
+devices at a time put 2.75% on Mref and the replica, 0.85% on the trim DAC, 0.36% on the pMOS mirror and
+0.29% on the regulator. The kit draws a transistor's length once an instance, so Mref and the replica are
+now eight instances of 11 um each in place of four of 22 um, with the same area and the same drawn row.
+The same 30 seeds then gave a sigma of 2.19%.
+
 ## Ambient noise temperature
 
 The rf bench now takes Te of the ambient state as well and prints its difference from the physical
-temperature. At typ it is +1.08 K, just over the 1 K that a passive termination should show. A run with S2
-twice as wide gave +0.69 K and one with S1 twice as wide +0.97 K, and an ideal resistor in place of Ramb
-changed nothing, so most of the excess is the channel noise of S2 in triode.
+temperature. With the first circuit it was +1.08 K at typ, just over the 1 K that a passive termination
+should show. A run with S2 twice as wide gave +0.69 K and one with S1 twice as wide +0.97 K, and an ideal
+resistor in place of Ramb changed nothing, so most of the excess is the channel noise of S2 in triode. In a
+scratch run a 44 ohm ideal resistor in series with the conducting S2 alone read 0.95 K above the physical
+temperature, so the transistor model's channel noise at zero drain voltage runs above thermal, and the 1 K
+test cannot tell it from a biased device that reaches the port.
+
+S2 is now 200 um wide. On the extracted core the difference is +0.92 K (typ), +1.54 K (slow_hot), +0.91 K
+(slow_cold) and +0.66 K (fast_cold). slow_hot stays above 1 K.
+
+## Drawn core and its extraction
+
+The first extraction of the drawn core put 151 to 214 fF of wiring on each of gate, src and drain, and 379 fF
+on mid. With the schematic's match, the rf bench at typ then searched to code 15 and gave a cold S11 of
+-15.1 dB, against code 7 and -24.6 dB on the schematic. Te moved only from 74.6 to 85.1 K. The match was
+retuned on the extracted core (Lg 8.2 nH, Cp 0.70 pF, Cgs 0.15 pF, Camb 4.5 pF, Ramb 1.05 um long) in
+scratch runs at typ, and the rf search now lands on code 8 at typ.
+
+Magic writes one transistor a finger (1137 in acl_core). The same runs at slow_cold took, in CPU seconds:
+
+| Run | Schematic | Extracted, a device a finger | Extracted, merged |
+|---|---|---|---|
+| rf at typ | 154 | 357 | 172 |
+| one edges sample | about 55 | 354 | 65 |
+| selftest | | not run | 370 |
+
+An edges sample ran 6.4 times slower with a device a finger, so the configurations sign off on a merged
+netlist. scripts/merge_fingers.py gives each schematic transistor one device of its drawn finger width with
+m set to its number of fingers, and keeps every capacitor and resistor that Magic wrote. A merge into one
+device with ng fingers was tried first and is wrong for this kit: the model divides the gate's outer fringe
+capacitance by ng, so Mcore lost 0.45 pF of its 1.35 pF. With m, the rf bench at typ gave exactly the
+figures of the per-finger netlist (code 5, -15.1 dB, 85.1 K, 8.64 mA on the layout of that day). The kit's
+mismatch model scales the threshold draw with m, and draws the length once a device, as the schematic does.
 
 ## Sign-off tool
 
@@ -176,3 +222,12 @@ changed nothing, so most of the excess is the channel noise of S2 in triode.
   therefore a listed cell and not a spice include.
 - A cell given as a netlist does not get the kit's standard cells, so the sequencer's netlist must include the
   kit's standard-cell SPICE itself. The netlist script writes that include.
+- Once a cell names its own extracted netlist, `signoff extract` hands that netlist back in place of
+  Magic's, and refuses to run while it is missing. `make extract` therefore extracts through a copy of
+  signoff/acl_core.toml without the key.
+- The pex check accepted a merged netlist made from an older layout, since it still matched the schematic
+  and held enough capacitance. The Makefile remakes the merged netlist whenever the layout changes.
+- `signoff sim` labels its rows "met on the schematic" even where the run's cells hold the extracted core.
+- Kind analog takes no netlist key on a cell, so acl_core.toml names the sequencer by its schematic key.
+- Two `signoff sim` runs of one bench of one configuration share a folder and empty it for each other. Runs
+  at several corners go in one call (`--corner a,b -j N`), or through another configuration name.
