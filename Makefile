@@ -42,29 +42,29 @@ layout-png: $(LAYOUT_GDS) layout/acl_core_png.py
 	$(KLAYOUT) -r layout/acl_core_png.py
 
 # ONE BENCH AT ONE CORNER
-noise: seq
+noise: seq extract
 	signoff sim $(CONFIG) rf --corner $(CORNER)
 
-sparams: seq
+sparams: seq extract
 	signoff sim $(CONFIG) stability --corner $(CORNER)
 
-match: seq
+match: seq extract
 	signoff sim $(CONFIG) noise_match --corner $(CORNER)
 
-supply: seq
+supply: seq extract
 	signoff sim $(CONFIG) supply --corner typ
 
-edges: seq
+edges: seq extract
 	signoff sim $(CONFIG) edges --corner $(CORNER)
 
-selftest: seq
+selftest: seq extract
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
 test:
 	python3 -m pytest -q tests
 
-signoff: seq
+signoff: seq layout extract
 	signoff run $(CONFIG)
 	cat signoff/pending
 

@@ -8,45 +8,62 @@ ambient termination. A bias mirror with a 4-bit trim, a window comparator and a 
 production tester.
 
 ```
- rfin ──┬── acl_match ── gate ── acl_core: core + cascode ── drain ── acl_load (50 ohm) ── vdd
-        │  (Cblk, Cp, Lg,           │ Ls        bias mirror, trim DAC, Rb, precharge
-        │   Rs + Llf)               vss         S1 (gate), S2 + Ramb (port), replica, ladder mirror
-        │                                           │ rep, lad
-        └── S2 + Ramb (ambient)                 acl_window ── hi, lo ── acl_seq ── busy, pass, fault2..0
-                                                    ▲ clk_cmp (gated)            ▲ clk, rst_n, start, mode
+ rfin ──┬── acl_match ── gate ── acl_core: core + cascode, Cgs ── drain ── acl_load (50 ohm) ── vdd
+        │  (Cblk, Cp, Lg,           │ Ls (1.3 nH)   bias mirror, trim DAC, Rb, precharge, replica
+        │   Rs + Llf)               vss             regulator, ladder mirror, S1 (gate)
+        │                                                   │ rep, lad, nbias
+        └── Ramb + Camb + S2 (ambient)                  acl_window ── hi, lo ── acl_seq ── busy, pass, fault2..0
+                                                            ▲ clk_cmp (gated)            ▲ clk, rst_n, start, mode
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at tt, 1.20 V and 27 C, from
-`signoff sim signoff/arl_cold_load.toml BENCH --corner typ` on the circuit of this commit. The edges figures
-are from the 30 mismatch samples of `signoff run signoff/arl_cold_load.toml` on the same circuit.
+The core (acl_core) is drawn and extracted, and every row of the sign-off is judged with its extracted
+netlist. The other blocks are schematics with estimated wire loads.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Te, worst over 1.35 to 1.45 GHz | 73.5 K (code 9) | 210 K | rf |
-| S11 cold, worst in band | -24.6 dB | -12 dB | rf |
-| S11 ambient, worst in band | -16.8 dB | -12 dB | rf |
-| mu, least over 0.1 to 10 GHz and all 16 codes | 1.149 | at least 1 | stability |
-| Gamma_in with the load, most over 0.1 to 10 GHz | 0.9905 | below 1 | stability |
-| Te spread over 1.08 to 1.32 V | 2.5 K | 20 K | supply |
-| upper window edge, mean plus and minus 3 sigma of 30 samples | 13.0 to 18.1% | 7 to 23% | edges |
-| lower window edge, mean plus and minus 3 sigma of 30 samples | -17.8 to -11.7% | -23 to -7% | edges |
-| supply current, largest state (cold, self-test running) | 9.35 mA | 14 mA | selftest |
-| self-test from mode = 0 at code 8 | pass, code 0 | pass, code 0 | selftest |
-| abs(Gamma_opt - S11*) at 1.4 GHz | 0.239 | (reported) | noise_match |
+| Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner |
+|---|---|---|---|---|
+| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.2 K (code 8) | 87.7 K (slow_hot) |
+| s11_cold, worst in band after trim | -12 dB | -18.4 dB | -26.3 dB | -25.8 dB (slow_hot) |
+| s11_ambient, worst in band | -12 dB | -27.6 dB | -27.5 dB | -24.2 dB (fast_cold) |
+| mu, 0.1 to 10 GHz, every code | above 1 | 1.162 | 1.082 | 1.069 (slow_cold) |
+| gamma_in with the load, 0.1 to 10 GHz | below 1 | 0.968 | 0.938 | 0.943 (slow_cold) |
+| te_supply, 1.08 to 1.32 V at 27 C | 20 K | 1.49 K | 1.41 K | (typ only) |
+| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 12.3 to 18.9% | (typ only) |
+| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -18.4 to -10.9% | (typ only) |
+| idd, largest state | 14 mA | 9.01 mA | 9.00 mA | (typ only; 8.74 to 9.20 mA over the corners) |
+| main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner |
+| te_core, the rf bench of signoff/acl_core.toml | 210 K | | 74.2 K | 87.7 K (slow_hot) |
 
-abs(Gamma_opt - S11*) is not yet near zero. Ways to close it are in the design notes. The other corners and the
-open items are listed by `signoff run` and in signoff/pending.
+| Reported figure | Extracted, typ | Extracted, range over the corners |
+|---|---|---|
+| abs(Gamma_opt - S11*) at 1.4 GHz (stretch row, at most 0.10) | 0.084 | 0.081 to 0.087 |
+| Te of the ambient state less its physical temperature | 0.92 K | 0.66 to 1.54 K |
+| upper self-test margin (edge_high - rep_error), 30 samples | 15.7%, 6.4 sigma | |
+| lower self-test margin (rep_error - edge_low), 30 samples | 14.5%, 5.1 sigma | |
+| replica error against the target current, 30 samples | -0.1%, sigma 2.2% | |
+| trim code found at 27 C and 1.20 V | 8 | 5 to 9 |
+| core area (acl_core.area_um2) | 98,061 um2 | |
+
+The extracted figures come from `signoff sim signoff/arl_cold_load.toml rf stability noise_match --corner
+typ,slow_hot,slow_cold,fast_cold`, `... supply --corner typ`, `... edges --corner typ` (30 samples) and
+`... selftest --corner typ,slow_hot,slow_cold,fast_cold` on the circuit of this commit, and the schematic
+figures from the same commands at typ with `--schematic`. The match is tuned for the drawn core, so the
+schematic alone trims to code 0. The self-test margins at slow_cold and fast_cold, and the crossings of the
+ranges, are in doc/crossings.md. Open items are listed by `signoff run` and in signoff/pending.
+
+![acl_core layout](doc/acl_core_layout.png)
+
+The layout picture is made by `make layout-png` from the GDS that `make layout` writes.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | acl_match | spice/acl_match.spice | DC block, shunt Cp, series Lg, low-frequency shunt Rs + Llf |
-| acl_core | spice/acl_core.spice | core and cascode, cascode-node damping, bias mirror with trim DAC, Rb with precharge, replica, ladder mirror, S1, S2 and Ramb |
+| acl_core | spice/acl_core.spice, layout/acl_core.py | core and cascode with Cgs, cascode-node damping, bias mirror with trim DAC, Rb with precharge, replica with its drain regulator, ladder mirror and cascode, S1, S2 with Ramb and Camb |
 | acl_load | spice/acl_load.spice | 50 ohm rppd drain load and decoupling |
-| acl_window | spice/acl_window.spice | Rrep, 23-unit ladder, preamplifiers, two StrongARM comparators with latches |
+| acl_window | spice/acl_window.spice | Rrep, 23-unit ladder, preamplifiers on nbias, two StrongARM comparators with latches |
 | acl_seq | rtl/acl_seq.sv | self-test sequencer, synthesised onto sg13g2_stdcell by rtl/acl_seq.tcl |
 | acl_inductor | spice/acl_inductor.spice | lumped inductor, Q = 15 at 1.4 GHz |
 | acl_top | spice/acl_top.spice | the blocks above with Ls |
@@ -58,12 +75,16 @@ with hi clear).
 
 ## Set-up
 
-The sign-off tool `signoff` must be on the PATH, with the kit under $PDK_ROOT, and ngspice, Yosys and Icarus
-Verilog installed. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off.
+The sign-off tool `signoff` must be on the PATH, with the kit under $PDK_ROOT, and ngspice, Yosys, Icarus
+Verilog, KLayout, Magic and Netgen installed. `signoff` is the project's sign-off, and only a last line of
+SIGNOFF PASS is signed off.
 
     .ci/run                     # build, tests, sign-off of every configuration and the open items
-    make seq && make test       # the sequencer netlist and the tests alone
+    make seq layout extract     # the sequencer netlist, the core's GDS and its merged extraction
+    make test                   # the tests alone
 
-`make noise`, `make sparams`, `make match` and `make selftest` run the rf, stability, noise_match and selftest benches at one corner
-(CORNER=typ by default) and print their figures. Design notes are in doc/design_notes.md and the review table
-in doc/design_review.rst.
+`make noise`, `make sparams`, `make match`, `make supply`, `make edges` and `make selftest` run the rf,
+stability, noise_match, supply, edges and selftest benches at one corner (CORNER=typ by default) on the
+extracted core and print their figures. `make layout` draws the core into build/layout/acl_core.gds and
+`make extract` extracts it and merges its fingers into build/extracted/acl_core_merged.spice. Design notes
+are in doc/design_notes.md and the review table in doc/design_review.rst.
