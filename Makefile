@@ -80,6 +80,7 @@ MISMATCH_CORNERS := slow_cold fast_cold
 MISMATCH_RUNS := $(addprefix mismatch.,$(MISMATCH_CORNERS))
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 2
+MISMATCH_CORES ?= 1
 
 .PHONY: crossings mismatch crossings-mismatch crossings-base
 
@@ -89,15 +90,15 @@ crossings-base:
 	awk '/^\[/ {table = 1} !(table == 0 && /^name *=/)' $(CONFIG) > $(CROSSINGS_BASE)
 	signoff validate $(CROSSINGS_CONFIG)
 
-crossings: seq crossings-base
+crossings: seq extract crossings-base
 	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS)
 
-mismatch: seq crossings-base
+mismatch: seq extract crossings-base
 	$(MAKE) -k -j$(MISMATCH_JOBS) $(MISMATCH_RUNS)
 	python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS))
 
 # Both sets on one pool of CROSSING_JOBS, the long mismatch runs first.
-crossings-mismatch: seq crossings-base
+crossings-mismatch: seq extract crossings-base
 	$(MAKE) -k -j$(CROSSING_JOBS) $(MISMATCH_RUNS) $(CROSSING_RUNS)
 	python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS))
 
@@ -108,6 +109,6 @@ crossing.%:
 	  status=$$?; tail -n 4 build/crossings/$*.log; exit $$status
 
 mismatch.%:
-	signoff sim $(CROSSINGS_CONFIG) edges --corner $* --samples $(MISMATCH_SAMPLES) -j 1 \
+	signoff sim $(CROSSINGS_CONFIG) edges --corner $* --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_CORES) \
 	  --out build/crossings/mismatch.$* > build/crossings/mismatch.$*.log 2>&1; \
 	  status=$$?; tail -n 4 build/crossings/mismatch.$*.log; exit $$status

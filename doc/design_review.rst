@@ -44,8 +44,8 @@ Findings of the plan review
        self-test.
      - high
      - pre closes transmission gates across Rb and the replica's gate resistor for the first 10 clock
-       cycles of each cold settle. The gate is within 0.1 mV after 15 cycles at slow_cold, and the cold
-       settle is 25 cycles. The selftest bench starts with mode = 0.
+       cycles of each cold settle. The gate settles slowest at ff and 70 C, and the cold settle is 20
+       cycles, which leaves about 0.6 mV there. The selftest bench starts with mode = 0.
      - selftest bench (gate_residual_mv), rows main_typ and main
    * - R5
      - With S1 only a DC pull-down, the ambient port sees the match network and misses -12 dB.

@@ -1,5 +1,7 @@
 // Self-test sequencer of the cold load: settles each state, clocks the window comparators and latches the verdict.
 module acl_seq #(
+  // The gate settles slowest after pre at ff and 70 C, not at slow_cold. Its time constant there is about
+  // 10 cycles, and 10 cycles after pre leave about 0.6 mV of the 1 mV that the decisions allow.
   parameter int COLD_SETTLE = 20,  // cycles from selecting the cold state to the first decision
   parameter int AMB_SETTLE  = 10,  // cycles from selecting the ambient state to the first decision
   parameter int PRE         = 10,  // cycles of pre at the start of every cold settle

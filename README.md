@@ -86,5 +86,7 @@ SIGNOFF PASS is signed off.
 `make noise`, `make sparams`, `make match`, `make supply`, `make edges` and `make selftest` run the rf,
 stability, noise_match, supply, edges and selftest benches at one corner (CORNER=typ by default) on the
 extracted core and print their figures. `make layout` draws the core into build/layout/acl_core.gds and
-`make extract` extracts it and merges its fingers into build/extracted/acl_core_merged.spice. Design notes
-are in doc/design_notes.md and the review table in doc/design_review.rst.
+`make extract` extracts it and merges its fingers into build/extracted/acl_core_merged.spice. Outside CI,
+`make crossings` runs the rf, stability, edges and selftest benches at the crossings of the specification's
+ranges, and `make mismatch` runs 30 edges samples at slow_cold and fast_cold and prints the self-test margins
+(doc/crossings.md). Design notes are in doc/design_notes.md and the review table in doc/design_review.rst.

@@ -53,11 +53,24 @@ of gate drive at 1.08 V and 0 C, so it was barely on. Both precharge switches ar
 (40 um each half across Rb, 4 um across the replica's gate resistor). The gate is then within 0.1 mV at 15
 cycles after cold rises at slow_cold and within 0.2 mV at typ, so the cold settle went from 75 to 25 cycles.
 
+The gate settles slowest after pre at the fast corners when hot, not at slow_cold, with a time constant of
+about 10 cycles at ff, 70 C and 1.08 V. A cold settle of 15 cycles would leave about 0.9 mV there at the first
+decision, so it is 20 cycles (a fit of the tail gives about 0.56 mV at that crossing and 0.23 mV at
+fast_cold). The ambient state settles within one cycle, and its settle is 10 cycles.
+
 ## Selftest run time
 
 The whole top takes about 0.5 s of CPU per simulated nanosecond, and 93% of it is the sequencer's 1200
 transistors (a run with the sequencer replaced by sources took 14 s for 0.4 us, against 202 s). The shorter
-cold settle cuts the sequence from 142 to 92 clock cycles and the transient to 2.4 us.
+cold settle cut the sequence from 142 to 92 clock cycles and the transient to 2.4 us, at 16.8 CPU minutes
+(typ) and 15.7 (slow_cold).
+
+ngspice 45 honours a maximum step. Without one, 3731 of 5007 steps sat at the 0.1 ns print step. With 1 ns a
+0.4 us stretch took 80 s in place of 145 s, and 4 ns gave nothing more, because the clock edges set the step
+there. The clk_cmp edges still get 11 to 13 points across their rise. With that limit, a lead-in of 20 ns of
+reset and 60 ns to start, and the settles of the previous section (57 cycles from start to busy low), the
+transient is 1.24 us and the selftest takes 5.7 to 6.7 CPU minutes a corner (schematic core, measured with
+`time` around `signoff sim`).
 
 ## Self-test failed at fast_cold: trim DAC drain voltage
 
@@ -178,6 +191,10 @@ devices at a time put 2.75% on Mref and the replica, 0.85% on the trim DAC, 0.36
 0.29% on the regulator. The kit draws a transistor's length once an instance, so Mref and the replica are
 now eight instances of 11 um each in place of four of 22 um, with the same area and the same drawn row.
 The same 30 seeds then gave a sigma of 2.19%.
+
+With eight instances, `make mismatch MISMATCH_CORES=4` on the extracted core gave replica sigmas of 2.25%
+(slow_cold) and 2.22% (fast_cold), and margins of 5.93 and 5.19 sigma at slow_cold and 6.32 and 4.72 sigma at
+fast_cold (doc/crossings.md).
 
 ## Ambient noise temperature
 
