@@ -33,7 +33,7 @@ netlist. The other blocks are schematics with estimated wire loads.
 | edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -18.4 to -10.9% | (typ only) |
 | idd, largest state | 14 mA | 9.01 mA | 9.00 mA | (typ only; 8.74 to 9.20 mA over the corners) |
 | main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner |
-| te_core, the rf bench of signoff/acl_core.toml | 210 K | | 74.2 K | 87.7 K (slow_hot) |
+| te_core, the rf bench of signoff/acl_core.toml (pending, see below) | 210 K | | 74.2 K | 87.7 K (slow_hot) |
 
 | Reported figure | Extracted, typ | Extracted, range over the corners |
 |---|---|---|
@@ -51,6 +51,12 @@ typ,slow_hot,slow_cold,fast_cold`, `... supply --corner typ`, `... edges --corne
 figures from the same commands at typ with `--schematic`. The match is tuned for the drawn core, so the
 schematic alone trims to code 0. The self-test margins at slow_cold and fast_cold, and the crossings of the
 ranges, are in doc/crossings.md. Open items are listed by `signoff run` and in signoff/pending.
+
+The te_core row of signoff/acl_core.toml is listed in signoff/pending with a 'tool:' reason. Its Te is met,
+but the sign-off tool judges a row of kind analog as met on the schematic, and fails it, whenever its bench
+holds a cell that is not drawn, and the rf bench holds the match, load, window, sequencer and inductors,
+which stay schematic by design. Row te of signoff/arl_cold_load.toml judges the same bench on the same
+extracted core at every corner.
 
 ![acl_core layout](doc/acl_core_layout.png)
 

@@ -245,6 +245,11 @@ mismatch model scales the threshold draw with m, and draws the length once a dev
 - The pex check accepted a merged netlist made from an older layout, since it still matched the schematic
   and held enough capacitance. The Makefile remakes the merged netlist whenever the layout changes.
 - `signoff sim` labels its rows "met on the schematic" even where the run's cells hold the extracted core.
+  In kind models that is only a label, and `signoff run` passes the row with a note. In kind analog
+  `signoff run` fails the row (te_core of acl_core.toml) whenever the bench holds a cell with no layout,
+  although the tool's own page says that such a cell is only noted. The rf bench needs the match, load,
+  window, sequencer and inductors, which are never drawn, so te_core stands in signoff/pending with a
+  'tool:' reason, and row te of the models configuration covers Te on the same extracted core.
 - Kind analog takes no netlist key on a cell, so acl_core.toml names the sequencer by its schematic key.
 - Two `signoff sim` runs of one bench of one configuration share a folder and empty it for each other. Runs
   at several corners go in one call (`--corner a,b -j N`), or through another configuration name.
