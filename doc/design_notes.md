@@ -72,6 +72,14 @@ reset and 60 ns to start, and the settles of the previous section (57 cycles fro
 transient is 1.24 us and the selftest takes 5.7 to 6.7 CPU minutes a corner (schematic core, measured with
 `time` around `signoff sim`).
 
+## CI run time
+
+A clean clone of this revision, run as `time .ci/run` with an empty HOME on 8 cores, took 1,276 s of wall
+time and 102.8 CPU minutes (101.7 user, 1.1 system). acl_core.toml took 184 s and arl_cold_load.toml
+1,071 s, of which the spec rows took 880 s and the two faults 190 s. Three other jobs of up to three
+processes shared the machine during the run, so the wall time is an upper bound for an idle machine. On 2
+cores the same CPU time comes to about 52 minutes, inside the 120 that a CI run may take.
+
 ## Self-test failed at fast_cold: trim DAC drain voltage
 
 With the window in place, the selftest bench passed at typ, slow_hot and slow_cold but gave fault code 2 (hi
