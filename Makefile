@@ -2,7 +2,7 @@ CONFIG := signoff/arl_cold_load.toml
 CORNER ?= typ
 SEQ_NETLIST := build/acl_seq/acl_seq.spice
 
-.PHONY: all seq noise sparams match supply edges selftest test signoff layout extract layout-png
+.PHONY: all seq noise sparams match supply edges selftest model flow test signoff layout extract layout-png
 
 all: seq
 
@@ -59,6 +59,12 @@ edges: seq extract
 
 selftest: seq extract
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
+
+model: seq extract
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+flow:
+	signoff sim $(CONFIG) seq_flow --corner typ
 
 # TESTS AND SIGN-OFF
 test:

@@ -67,6 +67,8 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let fmu_k = vecmax(real(frequency)*(mu le mumin_k))/1e9
   let fgamma_k = vecmax(real(frequency)*(gamma_k ge gmax_k))/1e9
   echo "code $kk mu_min $&mumin_k at $&fmu_k GHz gamma_in_max $&gmax_k at $&fgamma_k GHz"
+  set curves = stability_code_{$kk}.dat
+  wrdata $curves mu gamma_k
   if mumin_k < $mumin
     set mumin = "$&mumin_k"
     set fmu = "$&fmu_k"

@@ -31,17 +31,19 @@ sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' -e 's/delayed_//g' \
 grep -q 'module sg13g2_dfrbpq_1' "$work/sg13g2_stdcell_functional.v" || fail "kit models are empty after the copy"
 
 # COMPILE AND RUN
-# run_view VIEW BENCH: compiles the bench on the RTL or the gates, runs it, and keeps its log.
+# run_view VIEW BENCH [SOURCE...]: compiles the bench and any further sources on the RTL or the gates,
+# runs it, and keeps its log.
 run_view() {
   view=$1
   bench=$2
+  shift 2
   if [ "$view" = rtl ]; then
     sources="$rtl"
   else
     sources="$gates $work/sg13g2_stdcell_functional.v $kit_verilog/sg13g2_udp.v"
   fi
   # shellcheck disable=SC2086
-  iverilog -g2012 -o "$work/$view.vvp" "$bench" $sources > "$work/$view.compile.log" 2>&1 \
+  iverilog -g2012 -o "$work/$view.vvp" "$bench" "$@" $sources > "$work/$view.compile.log" 2>&1 \
     || { cat "$work/$view.compile.log" >&2; fail "$bench does not compile on the $view"; }
   vvp -n "$work/$view.vvp" > "$work/$view.log" 2>&1 \
     || { cat "$work/$view.log" >&2; fail "$bench stopped with an error on the $view"; }

@@ -1,30 +1,5 @@
-// Self-checking bench of the sequencer around a behavioural window comparator.
+// Self-checking bench of the sequencer around the real-number model of the cold load.
 `timescale 1ns / 1ps
-
-// Window flags are taken on the rising clk_cmp and held, as the comparators' SR latches do.
-module acl_seq_tb_window #(
-  parameter real HIGH_EDGE = 1.15,  // of the target current
-  parameter real LOW_EDGE  = 0.85,
-  parameter real DECISION_DELAY = 2.0  // ns
-) (
-  input  real  ratio,               // replica current over the target current
-  input  logic bridge,              // hi taken from the low comparator
-  input  logic clk_cmp,
-  output logic hi,
-  output logic lo
-);
-
-  initial begin
-    hi = 1'b0;
-    lo = 1'b0;
-  end
-
-  always @(posedge clk_cmp) begin
-    hi <= #(DECISION_DELAY) bridge ? (ratio < LOW_EDGE) : (ratio > HIGH_EDGE);
-    lo <= #(DECISION_DELAY) (ratio < LOW_EDGE);
-  end
-
-endmodule
 
 module acl_seq_tb;
 
@@ -38,10 +13,19 @@ module acl_seq_tb;
 
   logic clk, rst_n, start, mode, hi, lo;
   logic cold, pre, clk_cmp, busy, pass, fault0, fault1, fault2;
-  logic bridge;
-  real ratio;
-  real cold_ratio [DECISIONS];
-  real ambient_ratio [DECISIONS];
+  logic bridge;                       // hi taken from the low comparator
+
+  // Model instances. The second part has its own trim, every other part takes the bench's trim.
+  typedef enum int {TYPICAL, SECOND, GAIN_HIGH, GAIN_LOW, AMBIENT_BIASED} part_t;
+  localparam int PARTS = 5;
+  localparam real NOMINAL_BIAS = 50.0;  // uA
+
+  real ibias_ua, vdd_v, temp_c;
+  logic [3:0] trim, second_trim;
+  logic [PARTS-1:0] part_hi, part_lo;
+  part_t cold_part [DECISIONS];       // the part that makes each decision
+  part_t ambient_part [DECISIONS];
+  part_t deciding;
 
   int failures = 0;
   int scenarios = 0;
@@ -52,21 +36,52 @@ module acl_seq_tb;
     .cold, .pre, .clk_cmp, .busy, .pass, .fault0, .fault1, .fault2
   );
 
-  acl_seq_tb_window window (.ratio, .bridge, .clk_cmp, .hi, .lo);
+  // PARTS
+  acl_model #(.PARAMS("tests/cases/acl_model_seq.params")) typical (
+    .ibias_ua, .vdd_v, .temp_c, .trim(trim), .cold, .pre, .clk_cmp,
+    .te_k(), .gamma_in(), .idd_ma(), .rep_ratio(), .hi(part_hi[TYPICAL]), .lo(part_lo[TYPICAL])
+  );
+
+  acl_model #(.PARAMS("tests/cases/acl_model_seq.params")) second (
+    .ibias_ua, .vdd_v, .temp_c, .trim(second_trim), .cold, .pre, .clk_cmp,
+    .te_k(), .gamma_in(), .idd_ma(), .rep_ratio(), .hi(part_hi[SECOND]), .lo(part_lo[SECOND])
+  );
+
+  acl_model #(.PARAMS("tests/cases/acl_model_seq_gain_high.params")) gain_high (
+    .ibias_ua, .vdd_v, .temp_c, .trim(trim), .cold, .pre, .clk_cmp,
+    .te_k(), .gamma_in(), .idd_ma(), .rep_ratio(), .hi(part_hi[GAIN_HIGH]), .lo(part_lo[GAIN_HIGH])
+  );
+
+  acl_model #(.PARAMS("tests/cases/acl_model_seq_gain_low.params")) gain_low (
+    .ibias_ua, .vdd_v, .temp_c, .trim(trim), .cold, .pre, .clk_cmp,
+    .te_k(), .gamma_in(), .idd_ma(), .rep_ratio(), .hi(part_hi[GAIN_LOW]), .lo(part_lo[GAIN_LOW])
+  );
+
+  acl_model #(.PARAMS("tests/cases/acl_model_seq_ambient_biased.params")) ambient_biased (
+    .ibias_ua, .vdd_v, .temp_c, .trim(trim), .cold, .pre, .clk_cmp,
+    .te_k(), .gamma_in(), .idd_ma(), .rep_ratio(), .hi(part_hi[AMBIENT_BIASED]), .lo(part_lo[AMBIENT_BIASED])
+  );
 
   // CLOCK
   initial clk = 1'b0;
   always #(HALF_PERIOD) clk = ~clk;
 
-  // REPLICA CURRENT
-  // The replica follows the state that cold selects, and the decision index picks the value of each pulse.
+  // WINDOW FLAGS
+  // The deciding part is chosen on the rising clk_cmp, where every model registers its flags, so a
+  // decision's flags stay put until its read edge. The pulse counts are those of the monitor below.
   int cold_pulses, ambient_pulses;
-  always @* begin
+
+  initial deciding = TYPICAL;
+
+  always @(posedge clk_cmp) begin
     if (cold)
-      ratio = cold_ratio[(cold_pulses < DECISIONS) ? cold_pulses : DECISIONS - 1];
+      deciding <= cold_part[(cold_pulses < DECISIONS) ? cold_pulses : DECISIONS - 1];
     else
-      ratio = ambient_ratio[(ambient_pulses < DECISIONS) ? ambient_pulses : DECISIONS - 1];
+      deciding <= ambient_part[(ambient_pulses < DECISIONS) ? ambient_pulses : DECISIONS - 1];
   end
+
+  assign lo = part_lo[deciding];
+  assign hi = bridge ? part_lo[deciding] : part_hi[deciding];
 
   // MONITOR
   // Signals are sampled at the falling clock edge, half a period away from every change of the sequencer.
@@ -76,7 +91,8 @@ module acl_seq_tb;
   int pulse_width, pre_cycles, pre_rises, restore_cycles, busy_cycles;
   realtime start_time, busy_fall_time;
   logic busy_last, cold_last, clk_cmp_last, pre_last;
-  logic pre_while_ambient, pre_after_settle, pre_late, cold_lost, pulse_wide;
+  logic pre_while_ambient, pre_after_settle, pre_late, cold_lost, pulse_wide, unknown_seen;
+  logic [7:0] outputs;
 
   task automatic clear_monitor;
     cold_pulses = 0;
@@ -97,6 +113,7 @@ module acl_seq_tb;
     pre_late = 1'b0;
     cold_lost = 1'b0;
     pulse_wide = 1'b0;
+    unknown_seen = 1'b0;
   endtask
 
   initial begin
@@ -111,6 +128,14 @@ module acl_seq_tb;
   always @(negedge clk) begin
     cycle++;
     if (rst_n === 1'b1) begin
+      // one failure for each stretch between clears of the monitor
+      outputs = {cold, pre, clk_cmp, busy, pass, fault2, fault1, fault0};
+      if ((^outputs) === 1'bx && !unknown_seen) begin
+        unknown_seen = 1'b1;
+        failures++;
+        $display("FAIL monitor: unknown output, cold pre clk_cmp busy pass fault2 fault1 fault0 = %b", outputs);
+      end
+
       if (busy && !busy_last)
         busy_rise = cycle;
       if (!busy && busy_last) begin
@@ -217,11 +242,14 @@ module acl_seq_tb;
     end
   endtask
 
-  task automatic set_part(input real cold_value, input real ambient_value);
+  // set_part PART CODE: that part makes every decision at the nominal bench current.
+  task automatic set_part(input part_t part, input int code);
     for (int index = 0; index < DECISIONS; index++) begin
-      cold_ratio[index] = cold_value;
-      ambient_ratio[index] = ambient_value;
+      cold_part[index] = part;
+      ambient_part[index] = part;
     end
+    trim = code;
+    ibias_ua = NOMINAL_BIAS;
   endtask
 
   // The order of the sequence: settle, four decisions, settle, four decisions, restore.
@@ -266,58 +294,101 @@ module acl_seq_tb;
     expect_code(scenario, wanted_pass, wanted_code);
   endtask
 
+
   // SCENARIOS
+  // Replica over I_T for the typical part (rep_gain 0.999): 0.789 at code 0, 0.868 at 3, 1.000 at 8,
+  // 1.130 at 13 and 1.183 at 15.
   initial begin
     rst_n = 1'b0;
     start = 1'b0;
     mode = 1'b0;
     bridge = 1'b0;
-    set_part(1.0, 0.0);
+    vdd_v = 1.2;
+    temp_c = 27.0;
+    second_trim = 4'd8;
+    set_part(TYPICAL, 8);
     wait_cycles(5);
     rst_n = 1'b1;
     wait_cycles(5);
 
-    // good part, both modes
-    set_part(1.0, 0.0);
+    // good parts, both modes
+    set_part(TYPICAL, 8);
     run_test("good part", 1'b0, 1'b0, 1'b1, 3'b000);
     $display("sequence_cycles = %0d", sequence_cycles);
-    set_part(0.9, 0.2);
+    set_part(TYPICAL, 3);
     run_test("good part near the low edge, mode 1", 1'b1, 1'b0, 1'b1, 3'b000);
-    set_part(1.1, 0.8);
+    // From the ambient state this part needs the precharge: without it the replica is at 0.75 at the first decision.
+    set_part(TYPICAL, 3);
+    run_test("good part near the low edge", 1'b0, 1'b0, 1'b1, 3'b000);
+    set_part(TYPICAL, 13);
     run_test("good part near the high edge", 1'b0, 1'b0, 1'b1, 3'b000);
 
-    // single faults
-    set_part(0.75, 0.0);
-    run_test("replica 25% low", 1'b0, 1'b0, 1'b0, 3'b001);
-    set_part(1.25, 0.0);
-    run_test("replica 25% high", 1'b0, 1'b0, 1'b0, 3'b010);
-    set_part(1.0, 0.9);
-    run_test("ambient not below the low edge", 1'b0, 1'b0, 1'b0, 3'b100);
-    set_part(1.0, 1.3);
-    run_test("ambient above the high edge", 1'b1, 1'b0, 1'b0, 3'b100);
+    // bias out of the window
+    set_part(TYPICAL, 0);
+    run_test("trim code 0", 1'b0, 1'b0, 1'b0, 3'b001);
+    set_part(TYPICAL, 15);
+    run_test("trim code 15, mode 1", 1'b1, 1'b0, 1'b0, 3'b010);
+    set_part(GAIN_HIGH, 8);
+    run_test("replica gain 25% high", 1'b0, 1'b0, 1'b0, 3'b010);
+    set_part(GAIN_LOW, 8);
+    run_test("replica gain 25% low, mode 1", 1'b1, 1'b0, 1'b0, 3'b001);
+    // the trim brings both back inside (0.986 and 0.887)
+    set_part(GAIN_HIGH, 0);
+    run_test("replica gain 25% high at code 0", 1'b0, 1'b0, 1'b1, 3'b000);
+    set_part(GAIN_LOW, 15);
+    run_test("replica gain 25% low at code 15", 1'b0, 1'b0, 1'b1, 3'b000);
+
+    // stuck bias
+    // With no bench current neither comparator asserts, so only the ambient check can fail the part.
+    set_part(TYPICAL, 8);
+    ibias_ua = 0.0;
+    run_test("no bench current", 1'b0, 1'b0, 1'b0, 3'b100);
+    set_part(TYPICAL, 8);
+    ibias_ua = 0.0;
+    run_test("no bench current, mode 1", 1'b1, 1'b0, 1'b0, 3'b100);
+    set_part(AMBIENT_BIASED, 8);
+    run_test("gate biased in the ambient state", 1'b0, 1'b0, 1'b0, 3'b100);
+    set_part(AMBIENT_BIASED, 8);
+    run_test("gate biased in the ambient state, mode 1", 1'b1, 1'b0, 1'b0, 3'b100);
+
+    // combined codes
+    set_part(AMBIENT_BIASED, 0);
+    run_test("gate biased in the ambient state at code 0", 1'b0, 1'b0, 1'b0, 3'b101);
+    set_part(AMBIENT_BIASED, 15);
+    run_test("gate biased in the ambient state at code 15", 1'b0, 1'b0, 1'b0, 3'b110);
+    set_part(GAIN_HIGH, 8);
+    second_trim = 4'd0;
+    cold_part[0] = SECOND;
+    for (int index = 0; index < DECISIONS; index++)
+      ambient_part[index] = TYPICAL;
+    run_test("first cold decision low, the others high", 1'b0, 1'b0, 1'b0, 3'b011);
 
     // hi wired to lo, both on the low comparator: lo = 1 and hi = 1 in the ambient state
-    set_part(1.0, 0.0);
+    set_part(TYPICAL, 8);
     run_test("hi bridged to lo", 1'b0, 1'b1, 1'b0, 3'b100);
-    set_part(1.0, 0.0);
+    set_part(TYPICAL, 8);
     run_test("hi bridged to lo, mode 1", 1'b1, 1'b1, 1'b0, 3'b100);
-    set_part(0.75, 0.0);
-    run_test("hi bridged to lo, replica 25% low", 1'b0, 1'b1, 1'b0, 3'b111);
-    set_part(0.7, 0.9);
-    run_test("replica low and ambient on", 1'b0, 1'b0, 1'b0, 3'b101);
+    set_part(TYPICAL, 0);
+    run_test("hi bridged to lo, trim code 0", 1'b0, 1'b1, 1'b0, 3'b111);
 
-    // one decision of four
-    set_part(1.0, 0.0);
-    cold_ratio[2] = 0.8;
+    // one decision of four, made by the second part or the biased gate
+    set_part(TYPICAL, 8);
+    second_trim = 4'd0;
+    cold_part[0] = SECOND;
+    run_test("first cold decision low", 1'b0, 1'b0, 1'b0, 3'b001);
+    set_part(TYPICAL, 8);
+    second_trim = 4'd0;
+    cold_part[2] = SECOND;
     run_test("third cold decision low", 1'b0, 1'b0, 1'b0, 3'b001);
-    set_part(1.0, 0.0);
-    cold_ratio[DECISIONS - 1] = 1.2;
+    set_part(TYPICAL, 8);
+    second_trim = 4'd15;
+    cold_part[DECISIONS - 1] = SECOND;
     run_test("last cold decision high", 1'b0, 1'b0, 1'b0, 3'b010);
-    set_part(1.0, 0.0);
-    ambient_ratio[0] = 0.9;
+    set_part(TYPICAL, 8);
+    ambient_part[0] = AMBIENT_BIASED;
     run_test("first ambient decision not low", 1'b0, 1'b0, 1'b0, 3'b100);
-    set_part(1.0, 0.0);
-    ambient_ratio[DECISIONS - 1] = 0.9;
+    set_part(TYPICAL, 8);
+    ambient_part[DECISIONS - 1] = AMBIENT_BIASED;
     run_test("last ambient decision not low", 1'b0, 1'b0, 1'b0, 3'b100);
 
     // mode changed while busy
@@ -326,7 +397,7 @@ module acl_seq_tb;
       string scenario;
       scenario = direction ? "mode 1 to 0 during the test" : "mode 0 to 1 during the test";
       scenarios++;
-      set_part(1.0, 0.0);
+      set_part(TYPICAL, 8);
       mode = direction[0];
       bridge = 1'b0;
       wait_cycles(4);
@@ -346,7 +417,7 @@ module acl_seq_tb;
       string scenario;
       scenario = "start ignored while busy";
       scenarios++;
-      set_part(1.0, 0.0);
+      set_part(TYPICAL, 8);
       mode = 1'b0;
       bridge = 1'b0;
       wait_cycles(4);
@@ -373,9 +444,10 @@ module acl_seq_tb;
       string scenario;
       scenario = "verdict latched";
       scenarios++;
-      set_part(1.3, 0.0);
+      set_part(TYPICAL, 15);
       run_test(scenario, 1'b0, 1'b0, 1'b0, 3'b010);
-      set_part(0.5, 1.0);
+      set_part(AMBIENT_BIASED, 0);
+      ibias_ua = 0.0;
       bridge = 1'b1;
       for (int step = 0; step < 4; step++) begin
         mode = step[0];
@@ -384,9 +456,9 @@ module acl_seq_tb;
         expect_equal({scenario, ", idle"}, "cold", int'(cold), int'(mode));
         expect_equal({scenario, ", idle"}, "clk_cmp pulses", cold_pulses + ambient_pulses, 2 * DECISIONS);
       end
-      set_part(1.0, 0.0);
+      set_part(TYPICAL, 8);
       run_test("pass after a fault", 1'b0, 1'b0, 1'b1, 3'b000);
-      set_part(1.0, 1.0);
+      set_part(AMBIENT_BIASED, 0);
       mode = 1'b1;
       wait_cycles(100);
       expect_code("pass latched", 1'b1, 3'b000);
@@ -397,7 +469,7 @@ module acl_seq_tb;
       string scenario;
       scenario = "reset during the test";
       scenarios++;
-      set_part(0.5, 1.0);
+      set_part(AMBIENT_BIASED, 0);
       mode = 1'b0;
       wait_cycles(4);
       pulse_start();
@@ -414,7 +486,7 @@ module acl_seq_tb;
       expect_equal(scenario, "pre", int'(pre), 0);
       wait_cycles(3);
       rst_n = 1'b1;
-      set_part(1.0, 0.0);
+      set_part(TYPICAL, 8);
       run_test("good part after a reset", 1'b0, 1'b0, 1'b1, 3'b000);
     end
 

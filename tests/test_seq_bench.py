@@ -8,8 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+PART_FILES = sorted(path.relative_to(ROOT).as_posix() for path in CASES.glob("acl_model_seq*.params"))
 SOURCES = ["rtl/acl_seq.sv", "rtl/acl_seq.tcl", "scripts/seq_netlist.py", "scripts/seq_common.sh",
-           "scripts/seq_bench.sh", "scripts/seq_reset.sh", "tb/acl_seq_tb.sv", "tb/acl_seq_reset_tb.sv"]
+           "scripts/seq_bench.sh", "scripts/seq_reset.sh", "tb/acl_seq_tb.sv", "tb/acl_seq_reset_tb.sv",
+           "model/acl_model.sv"] + PART_FILES
 
 
 # HELPERS
@@ -82,6 +84,8 @@ def test_selftest_deck_follows_the_sequencer(tmp_path):
     ("seq_bug_fault2_ignores_hi.patch", "FAIL hi bridged to lo: fault code = 0, expected 4"),
     ("seq_bug_read_on_next_pulse.patch", "FAIL last cold decision high: fault code = 0, expected 2"),
     ("seq_bug_pre_whole_settle.patch", "FAIL good part: pre cycles = 20, expected 10"),
+    ("seq_bug_pass_not_reset.patch",
+     "FAIL monitor: unknown output, cold pre clk_cmp busy pass fault2 fault1 fault0 = 0000x000"),
 ])
 def test_bench_catches_bug(tmp_path, patch, message):
     bench = run_bench(copy_project(tmp_path, patch), "seq_bench")
@@ -103,6 +107,43 @@ def test_reset_test_catches_pass_not_reset(tmp_path):
     assert figure(reset, "unknown_outputs") > 0
     assert "rtl: unknown output bit 3" in reset.stdout
     assert "gates: unknown output bit 3" in reset.stdout
+
+
+# MODEL PARTS
+# Each faulty part is the typical part with one parameter changed, so a new fit of the typical file must
+# be carried into the others.
+
+def parameters(name):
+    lines = [line.split() for line in (CASES / name).read_text().splitlines() if line and not line.startswith("#")]
+    assert all(len(line) == 2 for line in lines), name
+    return {line[0]: float(line[1]) for line in lines}
+
+
+@pytest.mark.parametrize("name, changed, factor", [
+    ("acl_model_seq_gain_high.params", "rep_gain", 1.25),
+    ("acl_model_seq_gain_low.params", "rep_gain", 0.75),
+])
+def test_faulty_gain_parts_follow_the_typical_part(name, changed, factor):
+    typical = parameters("acl_model_seq.params")
+    part = parameters(name)
+    assert part.keys() == typical.keys()
+    assert part[changed] == pytest.approx(factor * typical[changed], abs=0.001)
+    assert {key: value for key, value in part.items() if key != changed} == \
+        {key: value for key, value in typical.items() if key != changed}
+
+
+def test_biased_ambient_part_follows_the_typical_part():
+    typical = parameters("acl_model_seq.params")
+    part = parameters("acl_model_seq_ambient_biased.params")
+    assert part.keys() == typical.keys()
+    assert part["rep_amb"] == typical["rep_gain"]
+    assert {key: value for key, value in part.items() if key != "rep_amb"} == \
+        {key: value for key, value in typical.items() if key != "rep_amb"}
+
+
+def test_bench_names_every_part_file():
+    named = re.findall(r'PARAMS\("([^"]+)"\)', (ROOT / "tb/acl_seq_tb.sv").read_text())
+    assert sorted(set(named)) == PART_FILES
 
 
 # CHECKS THAT CANNOT RUN
@@ -141,3 +182,31 @@ def test_bench_without_figures_fails(tmp_path):
     result = run_bench(copy, "seq_reset")
     assert result.returncode != 0
     assert "no single 'unknown_outputs = N' line" in result.stderr
+
+
+def test_missing_model_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    (copy / "model/acl_model.sv").unlink()
+    result = run_bench(copy, "seq_bench")
+    assert result.returncode != 0
+    assert "model/acl_model.sv not found" in result.stderr
+
+
+def test_missing_part_file_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    (copy / "tests/cases/acl_model_seq_gain_low.params").unlink()
+    result = run_bench(copy, "seq_bench")
+    assert result.returncode != 0
+    assert "acl_model_seq_gain_low.params not found" in result.stderr
+
+
+def test_garbled_part_file_stops_the_bench(tmp_path):
+    copy = copy_project(tmp_path)
+    part = copy / "tests/cases/acl_model_seq.params"
+    text = part.read_text()
+    assert "\ntau_ns 534\n" in text
+    part.write_text(text.replace("\ntau_ns 534\n", "\ntau_ns five hundred\n"))
+    result = run_bench(copy, "seq_bench")
+    assert result.returncode != 0
+    assert "stopped with an error on the rtl" in result.stderr
+    assert "FATAL" in result.stderr

@@ -261,3 +261,91 @@ mismatch model scales the threshold draw with m, and draws the length once a dev
 - Kind analog takes no netlist key on a cell, so acl_core.toml names the sequencer by its schematic key.
 - Two `signoff sim` runs of one bench of one configuration share a folder and empty it for each other. Runs
   at several corners go in one call (`--corner a,b -j N`), or through another configuration name.
+
+## Sequencer flow
+
+We take rtl/acl_seq.sv through the kit's stock OpenROAD flow with flow/seq_flow.sh, which signoff runs as the
+command bench seq_flow. The flow repairs at the slow and fast corners together. The script then times the
+routed design at each corner in a session of its own with only that corner's Liberty, the flow's extracted
+parasitics and a 5% derate (0.95 early, 1.05 late), and runs the router's checks again on the final design
+with its fill cells.
+
+| Figure | Value | Worst path |
+|---|---|---|
+| setup_slack_ns | 0.98 | slow, clk_cmp register to the clk_cmp port |
+| hold_slack_ns | 0.12 | fast, start_sync[0] to start_sync[1] |
+| route_violations | 0 | |
+
+The die is 145 x 145 um with a core of 104.6 x 102.1 um, and holds 180 standard cells (28 registers) at 24%
+utilisation. A run takes about 70 s on two cores and 1.5 CPU minutes.
+
+- The tester's ports get 30% of the 20 ns period on each side, with minimum delays of zero.
+- hi and lo get half the period from the clk edge. clk_cmp must leave the block within 2 ns, so the
+  comparators have 8 ns to decide. This bound sets the worst setup slack.
+- cold follows mode through a multiplexer while the sequencer is idle, so it takes the tester's share like
+  pre and not the 2 ns bound of clk_cmp. The first SDC gave cold the clk_cmp bound, which the path from mode
+  could not meet with mode's 6 ns input budget.
+- The first die (140 um) gave a core of 99.8 x 94.5 um after snapping, under the 100 um that the kit's power
+  ring wants, although the grid went in without an error. The die is now 145 um.
+- Before the clock tree the fast corner had a hold slack of -0.037 ns. The flow's repair after the clock
+  tree, with a hold margin of 0.10 ns, clears it.
+
+The platform has one OpenRCX rule set, so the two corners differ in Liberty and derate only, not in wire RC.
+KLayout's DRC and LVS were not run on the sequencer's GDS.
+
+## Real-number model and its bench
+
+The model bench (scripts/model_bench.py) fits acl_model's parameters at the corner it is given from
+operating-point, noise and S-parameter runs at codes 0, 4, 8, 12 and 15 at the corner's supply, codes 0, 8
+and 15 at 1.08 and 1.32 V, one ambient point, and three transients of the replica ratio (cold with and
+without pre, and back to ambient). The test point is code 10 at a supply midway to the next end of the range,
+fixed before any fault was tried. Te hardly moves with the bias: over the whole trim range (-21 to +17% of
+the current) it changes by 2.6 to 4.8 K, and a bench current of 30 to 70 uA moves it from 80.1 to 69.5 K at
+typ. Te only climbs steeply once most of the bias is gone (125 K with 4 of the DAC's 38 units).
+
+| Corner | te_error_k | Te model / transistors | Gamma_in error | idd error | flag errors |
+|---|---|---|---|---|---|
+| typ | 0.04 K | 72.45 / 72.41 K | 0.0003 | 0.56% | 0 |
+| slow_hot | 0.60 K | 83.90 / 83.30 K | 0.0013 | 4.03% | 0 |
+| slow_cold | 0.78 K | 65.32 / 64.54 K | 0.0050 | 4.19% | 0 |
+| fast_cold | 0.12 K | 66.32 / 66.19 K | 0.0013 | 2.54% | 0 |
+
+- The first bench ran the whole top, and every operating point needed gmin stepping in the sequencer's
+  gates, about 18 s a point and 7.7 minutes a corner. The bench now simulates the analog part of acl_top
+  with the sequencer's outputs driven by sources, 37 to 47 CPU seconds a corner. At typ and code 8 it
+  reads 0.42 K below the whole top.
+- ngspice's gmin notes on stderr split an echoed figure at slow_hot, and the bench failed on a missing figure.
+  stdout and stderr now go to separate files.
+- The model took "0,0162" as 0. It now stops on any text after the value.
+- Printed at six decimals, rep_amb (3.4e-6) lost a digit. The bench prints nine significant digits.
+- Without pre the ratio was still 0.4% short of its final value at 3 us, so that transient is 5 us.
+- The replica fell back to the ambient state with the cold state's time constant (about 530 ns at typ), so in
+  the sequencer's bench a replica 25% strong was still above the low edge at the first ambient decision
+  and latched fault2 as well. S1 grounds the gate within a few nanoseconds (1.2 ns at typ), and the model
+  now has a time constant of its own for that fall (tau_amb_ns).
+- An unknown pre before the sequencer's reset gave the settling a time constant of 0, and the replica ratio
+  stayed NaN from the 0/0. Only a known 1 on cold or pre now counts.
+- tau_ns includes about 250 ns before the replica turns on, so the model settles more slowly after pre than
+  the transistors do.
+- The ambient supply current is 4% off at the slow corners, because the model gives the ambient current
+  the cold state's supply slope. Its own slope is about 0.4 /V. The model has no separate parameter for it.
+
+The planted fault for the model puts the 30 fixed units of the trim DAC on the MSB's steering node, in both
+the schematic and the drawing. Below code 8 the fixed part is then dumped to vdd, while code 8 and above keep
+nearly their current. No slip in the binary bits can move Te by 15 K, because an inverted MSB (21% of the
+current) moves it by about 2.5 K. With the fault the model bench gives te_error_k of 18.0 K at typ (caught)
+and 0.06 to 1.6 K at the other corners, so the catch rests on one corner with 3 K to spare. The fault shows at
+every corner in the replica error (24 to 25%), the supply current error (16%), a flag error and the fit's own
+Te residual (29 to 67 K against at most 0.54 K clean), but those have no row. Placing the fixed units on d2
+instead gave 11.2 K at typ and 15.6 K at slow_hot.
+
+## Sequencer bench on the real-number model
+
+The sequencer's bench runs the sequencer (RTL and gates) around five instances of acl_model in place of its
+own behavioural window: the typical part fitted at typ, replicas 25% strong and weak, a gate that stays biased
+in the ambient state, and a second typical part with its own trim for cases where one decision of four must
+differ. The part whose flags reach the sequencer is chosen at the rising clk_cmp, where the models register
+their flags. Bench current, trim and mode are driven per case, so each fault code, the bridged outputs, a
+missing bench current, a biased ambient state and codes 0 and 15 are covered, and any unknown output while
+rst_n is high counts as a failure.
+
