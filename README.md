@@ -18,6 +18,10 @@ production tester.
 
 ## Results
 
+The datasheet (doc/datasheet.md) has the pins, operating conditions, self-test procedure, trim, the real-number
+model and its use in a chip simulation, every row with its schematic, extracted and model figures, and the
+main curves.
+
 The core (acl_core) is drawn and extracted, and every row of the sign-off is judged with its extracted
 netlist. The other blocks are schematics with estimated wire loads.
 
@@ -34,6 +38,9 @@ netlist. The other blocks are schematics with estimated wire loads.
 | idd, largest state | 14 mA | 9.01 mA | 9.00 mA | (typ only; 8.74 to 9.20 mA over the corners) |
 | main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner |
 | te_core, the rf bench of signoff/acl_core.toml (pending, see below) | 210 K | | 74.2 K | 87.7 K (slow_hot) |
+| model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.78 K (slow_cold) |
+| seq_bench and seq_reset, sequencer around the model | 0 | | 0 and 0 | (no corner) |
+| flow_setup, flow_hold, flow_route, routed sequencer | 0 ns, 0 ns, 0 | | 0.98 ns, 0.12 ns, 0 | (slow and fast, 5% derate) |
 
 | Reported figure | Extracted, typ | Extracted, range over the corners |
 |---|---|---|
@@ -47,8 +54,9 @@ netlist. The other blocks are schematics with estimated wire loads.
 
 The extracted figures come from `signoff sim signoff/arl_cold_load.toml rf stability noise_match --corner
 typ,slow_hot,slow_cold,fast_cold`, `... supply --corner typ`, `... edges --corner typ` (30 samples) and
-`... selftest --corner typ,slow_hot,slow_cold,fast_cold` on the circuit of this commit, and the schematic
-figures from the same commands at typ with `--schematic`. The match is tuned for the drawn core, so the
+`... selftest --corner typ,slow_hot,slow_cold,fast_cold` on the circuit of commit ea34973, which later commits
+have not changed, and the schematic figures from the same commands at typ with `--schematic`. The CI run of
+commit 639f10b gave the same extracted figures, and the model, sequencer and flow figures come from it. The match is tuned for the drawn core, so the
 schematic alone trims to code 0. The self-test margins at slow_cold and fast_cold, and the crossings of the
 ranges, are in doc/crossings.md. Open items are listed by `signoff run` and in signoff/pending.
 
@@ -89,10 +97,13 @@ SIGNOFF PASS is signed off.
     make seq layout extract     # the sequencer netlist, the core's GDS and its merged extraction
     make test                   # the tests alone
 
-`make noise`, `make sparams`, `make match`, `make supply`, `make edges` and `make selftest` run the rf,
-stability, noise_match, supply, edges and selftest benches at one corner (CORNER=typ by default) on the
+`make noise`, `make sparams`, `make match`, `make supply`, `make edges`, `make selftest` and `make model` run the
+rf, stability, noise_match, supply, edges, selftest and model benches at one corner (CORNER=typ by default) on the
 extracted core and print their figures. `make layout` draws the core into build/layout/acl_core.gds and
 `make extract` extracts it and merges its fingers into build/extracted/acl_core_merged.spice. Outside CI,
 `make crossings` runs the rf, stability, edges and selftest benches at the crossings of the specification's
 ranges, and `make mismatch` runs 30 edges samples at slow_cold and fast_cold and prints the self-test margins
-(doc/crossings.md). Design notes are in doc/design_notes.md and the review table in doc/design_review.rst.
+(doc/crossings.md). `make flow` takes the sequencer through the stock OpenROAD flow and times it. The
+datasheet's plots are made by `python3 scripts/datasheet_plots.py build/signoff/arl_cold_load --label RUN`
+from the output folder of a `signoff run` (matplotlib). Design notes are in doc/design_notes.md and the
+review table in doc/design_review.rst.

@@ -74,11 +74,14 @@ transient is 1.24 us and the selftest takes 5.7 to 6.7 CPU minutes a corner (sch
 
 ## CI run time
 
-A clean clone of this revision, run as `time .ci/run` with an empty HOME on 8 cores, took 1,276 s of wall
-time and 102.8 CPU minutes (101.7 user, 1.1 system). acl_core.toml took 184 s and arl_cold_load.toml
-1,071 s, of which the spec rows took 880 s and the two faults 190 s. Three other jobs of up to three
-processes shared the machine during the run, so the wall time is an upper bound for an idle machine. On 2
-cores the same CPU time comes to about 52 minutes, inside the 120 that a CI run may take.
+A clean clone of commit 639f10b, with the model, the sequencer's flow and all four faults, run as `time
+.ci/run` with an empty HOME on 8 cores, took 1,397 s of wall time and 116.1 CPU minutes (114.8 user, 1.3
+system). acl_core.toml took 222 s and arl_cold_load.toml 1,146 s, of which the spec rows took 777 s and the
+three faults 368 s. Nothing else ran on the machine then. On 2 cores the same CPU time comes to about 58
+minutes, inside the 120 that a CI run may take.
+
+An earlier run of commit c8e7fa6, before the model and the flow, took 1,276 s and 102.8 CPU minutes while
+other jobs shared the machine.
 
 ## Self-test failed at fast_cold: trim DAC drain voltage
 

@@ -1,0 +1,218 @@
+# arl-cold-load datasheet
+
+arl-cold-load is an active cold load for IHP SG13G2. It is the cold calibration state of a 1.4 GHz radiometer
+receiver: its RF port emits an available noise temperature of 67 to 88 K over 1.35 to 1.45 GHz across the
+corners, well below the ambient temperature of a passive load. A cascoded common-source sg13_lv nMOS with
+inductive source degeneration looks into the receiver. Its bias and degeneration put the optimum noise
+reflection close to S11*, and its drain sees a 50 ohm rppd load, so the wave that leaves the input is mostly
+the small share of channel noise that reaches the gate. A mode pin switches the port to a passive 50 ohm
+termination (the ambient state). A bench current sets the core's bias through a mirror with a 4-bit trim, and
+a replica, a window comparator and a self-test sequencer let the production tester check the bias in both
+states.
+
+```
+ rfin ──┬── acl_match ── gate ── acl_core: core + cascode, Cgs ── drain ── acl_load (50 ohm) ── vdd
+        │  (Cblk, Cp, Lg,           │ Ls (1.3 nH)   bias mirror, trim DAC, Rb, precharge, replica
+        │   Rs + Llf)               vss             regulator, ladder mirror, S1 (gate)
+        │                                                   │ rep, lad, nbias
+        └── Ramb + Camb + S2 (ambient)                  acl_window ── hi, lo ── acl_seq ── busy, pass, fault2..0
+                                                            ▲ clk_cmp (gated)            ▲ clk, rst_n, start, mode
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | inout | RF port to the receiver's calibration switch, no DC |
+| ibias | in | bench current, 50 uA, sunk into an nMOS diode |
+| trim3..trim0 | in | core bias = nominal x (0.8 + 0.4 code/15), binary code |
+| mode | in | 1 selects the cold state, 0 the ambient termination |
+| clk | in | tester clock, 50 MHz, used only by the self-test |
+| rst_n | in | asynchronous reset of the sequencer, active low |
+| start | in | a rising edge starts the self-test, ignored while busy |
+| busy | out | high while the self-test runs |
+| pass | out | 1 when the last self-test ended with fault code 0, held until the next start or reset |
+| fault2..fault0 | out | fault code of the last self-test, held until the next start or reset |
+| vdd, vss | supply | 1.2 V nominal |
+
+The core follows mode whenever the self-test is not running, also under reset and with the clock stopped.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.20 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Bench current into ibias | | 50 | | uA |
+| Tester clock clk (self-test only) | | 50 | | MHz |
+| Trim code | 0 | 8 | 15 | |
+| Inductors Lg, Ls and the port shunt's Llf, lumped, off the core | | Q = 15 at 1.4 GHz | | |
+
+## Performance
+
+The sign-off corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 70 C, wcs passives), slow_cold (ss,
+1.08 V, 0 C, wcs) and fast_cold (ff, 1.32 V, 0 C, bcs). acl_core is drawn, and the extracted figures use its
+extraction (capacitance only, one device for each schematic transistor) with the other blocks as schematics
+with estimated wire loads.
+
+Every extracted and model figure below comes from one CI run (`.ci/run` on a clean clone of commit 639f10b,
+which ran `signoff run signoff/arl_cold_load.toml` to SIGNOFF PASS). The schematic figures come from `signoff
+sim signoff/arl_cold_load.toml BENCH --corner typ --schematic` on the circuit of commit ea34973, which later
+commits have not changed. The match is tuned for the extracted core, so the schematic alone trims to code 0.
+The model figures are the model's outputs with the parameters that the model bench fitted at each corner, at
+code 8 and the corner's own supply and temperature, and they are given at 1.4 GHz, where the rows take the
+worst over the band.
+
+| Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner | Model, typ (worst corner) |
+|---|---|---|---|---|---|
+| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.2 K (code 8) | 87.7 K (slow_hot) | 73.4 K at 1.4 GHz (85.6 K, slow_hot) |
+| s11_cold, worst in band after trim | -12 dB | -18.4 dB | -26.3 dB | -25.8 dB (slow_hot) | -35.8 dB at 1.4 GHz (-35.6 dB, slow_hot) |
+| s11_ambient, worst in band | -12 dB | -27.6 dB | -27.5 dB | -24.2 dB (fast_cold) | -31.8 dB at 1.4 GHz (-27.8 dB, fast_cold) |
+| mu, 0.1 to 10 GHz, every code | above 1 | 1.162 | 1.082 | 1.069 (slow_cold) | not modelled |
+| gamma_in with the load, 0.1 to 10 GHz, every code | below 1 | 0.968 | 0.938 | 0.943 (slow_cold) | not modelled |
+| te_supply, 1.08 to 1.32 V at 27 C | 20 K | 1.49 K | 1.41 K | typ only | |
+| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 12.3 to 18.9% | typ only | edge at 15% |
+| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -18.4 to -10.9% | typ only | edge at -15% |
+| idd, largest state | 14 mA | 9.01 mA | 9.00 mA | typ only (8.74 to 9.20 mA over the corners) | 8.97 mA, analog part (9.17 mA, fast_cold) |
+| main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner | |
+| model_te, model Te less transistor Te at code 10 | 15 K | | | 0.78 K (slow_cold) | 0.04 K at typ |
+| seq_bench, failures around the model | 0 | | | 0 (RTL and gates, no corner) | |
+| seq_reset, unknown outputs under reset | 0 | | | 0 (Icarus, no corner) | |
+| flow_setup, worst of slow and fast with a 5% derate | 0 ns or more | | | 0.98 ns (routed) | |
+| flow_hold, worst of slow and fast with a 5% derate | 0 ns or more | | | 0.12 ns (routed) | |
+| flow_route, router violations | 0 | | | 0 (routed) | |
+| te_core, rf bench of signoff/acl_core.toml | 210 K | | 74.2 K | 87.7 K (slow_hot), pending as a tool item | |
+
+| Reported figure | Extracted, typ | Extracted over the corners |
+|---|---|---|
+| abs(Gamma_opt - S11*) at 1.4 GHz (stretch row, at most 0.10) | 0.084 | 0.081 to 0.087 |
+| Te of the ambient state less its physical temperature | 0.92 K | 0.66 to 1.54 K (slow_hot) |
+| upper self-test margin (edge_high - rep_error), 30 samples | 15.7%, 6.4 sigma | 5.9 and 6.3 sigma at slow_cold and fast_cold (outside CI) |
+| lower self-test margin (rep_error - edge_low), 30 samples | 14.5%, 5.1 sigma | 5.2 and 4.7 sigma at slow_cold and fast_cold (outside CI) |
+| trim code found at 27 C and 1.20 V | 8 | 5 (slow corners) to 9 (fast_cold) |
+| supply current in the self-test, cold state | 9.00 mA | 8.74 (slow_cold) to 9.20 mA (fast_cold) |
+| core area (acl_core.area_um2) | 98,061 um2 | |
+
+The self-test margins at slow_cold and fast_cold, and the crossings of the supply, temperature and passive
+ranges, are recorded in doc/crossings.md. The plots below are made by scripts/datasheet_plots.py from the
+output files of the same CI run.
+
+![Te over the band at the four corners](plots/te_band.png)
+
+![S11 of both states](plots/s11_band.png)
+
+![mu and Gamma_in over frequency](plots/stability.png)
+
+![Window edges and self-test margins over the mismatch samples](plots/edges.png)
+
+## Self-test procedure
+
+The tester runs the self-test with the trim at code 8, the bench current applied and the clock running.
+
+1. Hold rst_n low for at least one clock cycle, then release it.
+2. Set trim3..trim0 to 8 (1000). Set mode to either state.
+3. Give start a rising edge. busy rises three clk cycles later.
+4. Wait for busy to fall: 57 clk cycles after the start edge with mode = 0 and 67 with mode = 1 (1.14 and
+   1.34 us at 50 MHz).
+5. Read pass and fault2..fault0. Then set the part's own trim code.
+
+| Phase | clk cycles | What happens |
+|---|---|---|
+| cold settle | 20 | the core goes to the cold state, pre shorts Rb and the replica's gate resistor for the first 10 |
+| cold decisions | 7 | four comparator pulses on clk_cmp, each read on the edge after it |
+| ambient settle | 10 | the core goes to the ambient state |
+| ambient decisions | 7 | four more pulses |
+| restore | 10 or 20 | the state that mode asks for, with its settle |
+
+| Fault bit | Set when |
+|---|---|
+| fault0 | any cold decision finds the replica below 0.85 of its target current (lo) |
+| fault1 | any cold decision finds the replica above 1.15 of its target current (hi) |
+| fault2 | any ambient decision does not find lo, or finds hi |
+
+pass is 1 only with fault code 0. A part without bench current cannot pass. The window compares the replica
+with a ladder copy of the bench current that does not follow the trim, so the replica reads 0.79 of the
+target at code 0 and 1.18 at code 15, and the self-test must run at code 8. Codes 3 to 13 would pass on a
+nominal part.
+
+![Self-test waveform](plots/selftest.png)
+
+## Trim
+
+The trim sets the core's current to 0.8 + 0.4 code/15 of its nominal, from -21% at code 0 to +17% at code 15
+of the value at code 8. The receiver's calibration picks the code with the best input match. At 27 C and 1.20
+V the best code is 8 at typ, 5 at the slow corners and 9 at fast_cold. Te hardly moves with the code (2.6 to
+4.8 K over the whole range at each corner), so the trim serves the match.
+
+## Real-number model
+
+model/acl_model.sv is a SystemVerilog real-number model of the cold load for the chip's simulations. It gives
+Te and |Gamma_in| at 1.4 GHz, the supply current and the window flags against the trim code, supply and
+temperature.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| ibias_ua | in | real | bench current (uA) |
+| vdd_v | in | real | supply (V) |
+| temp_c | in | real | temperature (C) |
+| trim | in | logic [3:0] | trim code |
+| cold | in | logic | state select of the core (the sequencer's cold output, which follows mode outside the self-test) |
+| pre | in | logic | precharge of the gate, from the sequencer |
+| clk_cmp | in | logic | comparator clock, from the sequencer |
+| te_k | out | real | Te at 1.4 GHz (K) |
+| gamma_in | out | real | magnitude of the port's reflection at 1.4 GHz |
+| idd_ma | out | real | supply current of the analog part (mA) |
+| rep_ratio | out | real | replica current over its target, with the gate's settling |
+| hi, lo | out | logic | window flags, registered on the rising clk_cmp |
+
+Its equations are those of the circuit's bias. The core current is core_ma (ibias/ibias_fit) t(code)/t(8)
+(1 + core_per_v (vdd - vdd_fit)) with t(code) = 0.8 + 0.4 code/15. Te and Gamma_in are quadratic in the
+current's offset x from code 8 and linear in the supply, and Te scales with the absolute temperature. In the
+ambient state Te is the physical temperature plus a small fitted excess. The replica settles towards
+rep_gain t(code)/t(8) of its target in the cold state with one time constant (a shorter one while pre is
+high) and towards zero in the ambient state with a third, and hi and lo compare it with 0.85 and 1.15 at the
+rising clk_cmp.
+
+The parameters are read from a file (parameter PARAMS) of "name value" lines, with 24 names each given exactly
+once. model/params/ holds one file for each sign-off corner, written by the model bench (`make model
+CORNER=...`, which leaves acl_model.params in the bench's run folder). A chip simulation loads the file of
+its corner:
+
+    acl_model #(.PARAMS("model/params/typ.params")) cold_load (
+      .ibias_ua, .vdd_v, .temp_c, .trim, .cold, .pre, .clk_cmp,
+      .te_k, .gamma_in, .idd_ma, .rep_ratio, .hi, .lo);
+
+The model bench compares the model with the transistors at code 10 and a supply that its fit did not use.
+
+| Corner | Test supply | Te, model / transistors | te_error_k | Gamma_in error | Supply current error | Flag errors |
+|---|---|---|---|---|---|---|
+| typ | 1.26 V | 72.45 / 72.40 K | 0.04 K | 0.0003 | 0.56% | 0 |
+| slow_hot | 1.20 V | 83.90 / 83.30 K | 0.60 K | 0.0013 | 4.03% | 0 |
+| slow_cold | 1.20 V | 65.32 / 64.54 K | 0.78 K | 0.0050 | 4.19% | 0 |
+| fast_cold | 1.20 V | 66.32 / 66.19 K | 0.12 K | 0.0013 | 2.54% | 0 |
+
+The model is fitted on the analog blocks alone (the sequencer's outputs driven by sources), which reads about
+0.4 K below the whole top at typ. The ambient supply current takes the cold state's supply slope and is up to
+4% off at the slow corners. The gate's time constant without pre includes the delay before the replica turns
+on, so the model settles more slowly after pre than the transistors.
+
+## Layout
+
+acl_core is drawn by layout/acl_core.py with the kit's PCells: 458.2 x 214.0 um, 98,061 um2. The RF core and
+cascode sit on the west side, Mref and the replica interleaved in one common-centroid row in the centre, the
+bench-current mirror, trim DAC and ladder mirror in a common-centroid array on the east side, and the mode
+switches on the south side. The inductors are outside the core. The kit's DRC and LVS pass, and the core is
+extracted for capacitance.
+
+![acl_core layout](acl_core_layout.png)
+
+## Sign-off status
+
+Both configurations pass their DRC, LVS, extraction and fault checks in the CI run above. signoff/arl_cold_load.toml
+ends SIGNOFF PASS. signoff/acl_core.toml ends SIGNOFF OPEN on one item of signoff/pending: the te_core row is
+met (74.2 K at typ, 87.7 K at slow_hot), but the sign-off tool judges a row of kind analog as met on the
+schematic whenever its bench holds a cell that is not drawn, and the rf bench holds the match, load, window,
+sequencer and inductors, which stay schematic by design. Row te of signoff/arl_cold_load.toml judges the same
+bench on the same extracted core at every corner. The planted faults (a layout slip in S1's source, Ramb at
+half width in the schematic and the drawing, the trim DAC's fixed units on the MSB's node, and a sequencer
+that ignores hi in the ambient state) are each caught.
