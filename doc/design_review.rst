@@ -65,8 +65,9 @@ Findings of the plan review
    * - R8
      - Sampling on the edge that launches a comparator pulse reads the previous decision.
      - medium
-     - Each decision is read on the edge that ends its pulse.
-     - seq_bench row; selftest bench
+     - Each decision is read on the edge that ends its pulse. The real-number model registers its flags
+       on the rising clk_cmp, and the sequencer's bench runs around it.
+     - seq_bench row (RTL and gates around acl_model); selftest bench
    * - R9
      - Mref as a plain diode against cascoded core and replica gives up to 40% of mirror error at
        L = 0.13 um.
@@ -76,8 +77,9 @@ Findings of the plan review
    * - R10
      - The CPU tally left out the faults and the longer selftest.
      - medium
-     - The circuit fault is aimed at the rf bench and the logic fault at the sequencer's bench. The
-       selftest took 17 CPU minutes a corner and an edges sample about 55 s.
+     - The circuit faults are aimed at the rf and model benches and the logic fault at the sequencer's
+       bench. The selftest takes 6 to 7 CPU minutes a corner. CI with the model, the flow and four faults
+       took 116 CPU minutes and 1,397 s on 8 cores.
      - CI wall time, printed by .ci/run
 
 Cases of the second review
