@@ -130,9 +130,10 @@ The tester runs the self-test with the trim at code 8, the bench current applied
 | fault1 | any cold decision finds the replica above 1.15 of its target current (hi) |
 | fault2 | any ambient decision does not find lo, or finds hi |
 
-pass is 1 only with fault code 0. A part without bench current cannot pass. The window compares the replica
+pass is 1 only with fault code 0. Without bench current the model asserts neither flag, so fault2 is set
+and the part fails. The transistor circuit was not simulated without bench current. The window compares the replica
 with a ladder copy of the bench current that does not follow the trim, so the replica reads 0.79 of the
-target at code 0 and 1.18 at code 15, and the self-test must run at code 8. Codes 3 to 13 would pass on a
+target at code 0 and 1.18 at code 15, and the self-test must run at code 8. In the model, codes 3 to 13 pass on a
 nominal part.
 
 ![Self-test waveform](plots/selftest.png)
