@@ -73,35 +73,6 @@ def write_parameters(path, parameters, generator):
         handle.write("\n".join(lines) + "\n")
 
 
-def read_parameters(path):
-    """Read a parameter file under the same rules as acl_model: every name once, nothing else."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FitFault(f"{path}: cannot be read ({error})")
-    parameters = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise FitFault(f"{path}: line {number} is not 'name value': {line!r}")
-        name, value = fields
-        if name not in PARAMETER_NAMES:
-            raise FitFault(f"{path}: line {number} has the unknown parameter {name}")
-        if name in parameters:
-            raise FitFault(f"{path}: {name} is given twice")
-        try:
-            parameters[name] = float(value)
-        except ValueError:
-            raise FitFault(f"{path}: {name} is not a number: {value!r}")
-    missing = [name for name in PARAMETER_NAMES if name not in parameters]
-    if missing:
-        raise FitFault(f"{path}: missing {', '.join(missing)}")
-    return parameters
-
-
 # FIT
 
 def least_squares(matrix, values, what):

@@ -140,24 +140,6 @@ def test_read_figures_needs_whole_lines():
         model_fit.read_figures("a = 1\na = 2\n", ["a"], "twice")
 
 
-def test_parameters_round_trip(tmp_path):
-    path = tmp_path / "acl_model.params"
-    model_fit.write_parameters(path, TRUTH, "tests/test_model_fit.py")
-    assert model_fit.read_parameters(path) == TRUTH
-    assert len(model_fit.read_parameters(CASES / "model_params_typ.txt")) == 24
-
-
-@pytest.mark.parametrize("case", ["missing", "garbled", "twice", "unknown"])
-def test_bad_parameter_file_fails(case):
-    with pytest.raises(FitFault):
-        model_fit.read_parameters(CASES / f"model_params_{case}.txt")
-
-
-def test_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(FitFault):
-        model_fit.read_parameters(tmp_path / "none.params")
-
-
 # COMPARISON
 
 def states(te, idd_cold, idd_ambient, ratio_cold, hi=0, lo=0):
@@ -221,12 +203,18 @@ def icarus():
             pytest.fail(f"{tool} is not on PATH, the model cannot run")
 
 
+def truth_file(tmp_path):
+    path = tmp_path / "acl_model.params"
+    model_fit.write_parameters(path, TRUTH, "tests/test_model_fit.py")
+    return path
+
+
+# The model reads the written file, so this is also the round trip of write_parameters.
 @pytest.mark.parametrize("code, vdd, temp_c", [(10, 1.26, 27.0), (3, 1.1, 70.0)])
 def test_model_follows_its_equations(tmp_path, icarus, code, vdd, temp_c):
-    params = model_fit.read_parameters(CASES / "model_params_typ.txt")
-    model = model_bench.run_model(tmp_path, CASES / "model_params_typ.txt", code, vdd, temp_c, 20000)
+    model = model_bench.run_model(tmp_path, truth_file(tmp_path), code, vdd, temp_c, 20000)
     for state, cold in (("cold", True), ("ambient", False)):
-        expected = forward(params, code, vdd, temp_c, cold)
+        expected = forward(TRUTH, code, vdd, temp_c, cold)
         for name in ("te_k", "gamma_in", "idd_ma", "rep_ratio"):
             assert model[state][name] == pytest.approx(expected[name], rel=1e-5, abs=1e-7), (state, name)
         assert model[state]["hi"] == model_fit.flags(expected["rep_ratio"])["hi"]
@@ -234,17 +222,20 @@ def test_model_follows_its_equations(tmp_path, icarus, code, vdd, temp_c):
 
 
 def test_model_flags_at_the_trim_ends(tmp_path, icarus):
-    low = model_bench.run_model(tmp_path, CASES / "model_params_typ.txt", 0, 1.2, 27.0, 20000)
-    high = model_bench.run_model(tmp_path, CASES / "model_params_typ.txt", 15, 1.2, 27.0, 20000)
+    params = truth_file(tmp_path)
+    low = model_bench.run_model(tmp_path, params, 0, 1.2, 27.0, 20000)
+    high = model_bench.run_model(tmp_path, params, 15, 1.2, 27.0, 20000)
     assert (low["cold"]["hi"], low["cold"]["lo"]) == (0, 1)
     assert (high["cold"]["hi"], high["cold"]["lo"]) == (1, 0)
     assert (low["ambient"]["hi"], low["ambient"]["lo"]) == (0, 1)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "twice", "unknown"])
-def test_model_stops_on_a_bad_parameter_file(tmp_path, icarus, case):
-    with pytest.raises(model_bench.BenchFault):
-        model_bench.run_model(tmp_path, CASES / f"model_params_{case}.txt", 8, 1.2, 27.0, 20000)
+# The model's own checks of a parameter file are tested in test_acl_model.py. Here the bench must stop on them.
+def test_model_run_stops_on_a_garbled_parameter_file(tmp_path, icarus):
+    params = truth_file(tmp_path)
+    params.write_text(params.read_text().replace("\ntau_ns ", "\ntau_ns x"))
+    with pytest.raises(model_bench.BenchFault, match="FATAL"):
+        model_bench.run_model(tmp_path, params, 8, 1.2, 27.0, 20000)
 
 
 def test_model_stops_without_a_parameter_file(tmp_path, icarus):
