@@ -14,7 +14,10 @@ $(SEQ_NETLIST): rtl/acl_seq.sv rtl/acl_seq.tcl scripts/seq_netlist.py
 
 # DRAWN CORE
 LAYOUT_GDS := build/layout/acl_core.gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes fixed file names in TMPDIR at every KLayout start, and runs
+# that share a TMPDIR break each other, so every run gets a folder of its own under build/tmp.
+KLAYOUT = mkdir -p build/tmp && TMPDIR=$$(mktemp -d $$PWD/build/tmp/klayout.XXXXXX) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUT_GDS)
 

@@ -39,6 +39,8 @@ Isweep sweep vss PWL(0 {low_from*target} {low_start} {low_from*target}
 
 * WINDOW
 Xwindow rep lad nbias clk_cmp vdd vss hi lo acl_window
+Cwire_rep rep vss 15f  ; core to window routes, as in acl_top
+Cwire_lad lad vss 15f
 
 * COMPARATOR CLOCK
 * clk_cmp is high for one sequencer cycle in two, driven by sg13g2_buf_2 as in acl_seq.

@@ -1,247 +1,249 @@
 .subckt acl_window rep lad nbias clk vdd vss hi lo
 
 * REPLICA RESISTOR
-* Twenty series groups of twelve ladder units in parallel, so every unit carries the ladder current at I_T.
-XRrep_1_1 vdd replica_1 vss rppd w=2u l=1.65u b=0  ; same unit as the ladder, 248 ohm, 1 % mismatch each
-XRrep_1_2 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_3 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_4 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_5 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_6 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_7 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_8 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_9 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_10 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_11 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_1_12 vdd replica_1 vss rppd w=2u l=1.65u b=0
-XRrep_2_1 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_2 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_3 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_4 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_5 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_6 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_7 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_8 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_9 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_10 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_11 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_2_12 replica_1 replica_2 vss rppd w=2u l=1.65u b=0
-XRrep_3_1 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_2 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_3 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_4 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_5 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_6 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_7 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_8 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_9 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_10 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_11 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_3_12 replica_2 replica_3 vss rppd w=2u l=1.65u b=0
-XRrep_4_1 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_2 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_3 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_4 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_5 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_6 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_7 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_8 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_9 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_10 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_11 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_4_12 replica_3 replica_4 vss rppd w=2u l=1.65u b=0
-XRrep_5_1 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_2 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_3 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_4 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_5 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_6 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_7 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_8 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_9 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_10 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_11 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_5_12 replica_4 replica_5 vss rppd w=2u l=1.65u b=0
-XRrep_6_1 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_2 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_3 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_4 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_5 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_6 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_7 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_8 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_9 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_10 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_11 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_6_12 replica_5 replica_6 vss rppd w=2u l=1.65u b=0
-XRrep_7_1 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_2 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_3 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_4 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_5 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_6 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_7 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_8 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_9 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_10 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_11 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_7_12 replica_6 replica_7 vss rppd w=2u l=1.65u b=0
-XRrep_8_1 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_2 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_3 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_4 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_5 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_6 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_7 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_8 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_9 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_10 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_11 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_8_12 replica_7 replica_8 vss rppd w=2u l=1.65u b=0
-XRrep_9_1 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_2 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_3 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_4 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_5 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_6 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_7 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_8 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_9 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_10 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_11 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_9_12 replica_8 replica_9 vss rppd w=2u l=1.65u b=0
-XRrep_10_1 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_2 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_3 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_4 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_5 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_6 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_7 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_8 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_9 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_10 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_11 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_10_12 replica_9 replica_10 vss rppd w=2u l=1.65u b=0
-XRrep_11_1 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_2 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_3 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_4 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_5 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_6 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_7 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_8 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_9 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_10 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_11 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_11_12 replica_10 replica_11 vss rppd w=2u l=1.65u b=0
-XRrep_12_1 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_2 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_3 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_4 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_5 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_6 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_7 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_8 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_9 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_10 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_11 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_12_12 replica_11 replica_12 vss rppd w=2u l=1.65u b=0
-XRrep_13_1 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_2 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_3 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_4 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_5 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_6 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_7 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_8 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_9 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_10 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_11 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_13_12 replica_12 replica_13 vss rppd w=2u l=1.65u b=0
-XRrep_14_1 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_2 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_3 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_4 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_5 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_6 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_7 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_8 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_9 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_10 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_11 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_14_12 replica_13 replica_14 vss rppd w=2u l=1.65u b=0
-XRrep_15_1 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_2 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_3 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_4 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_5 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_6 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_7 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_8 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_9 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_10 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_11 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_15_12 replica_14 replica_15 vss rppd w=2u l=1.65u b=0
-XRrep_16_1 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_2 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_3 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_4 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_5 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_6 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_7 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_8 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_9 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_10 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_11 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_16_12 replica_15 replica_16 vss rppd w=2u l=1.65u b=0
-XRrep_17_1 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_2 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_3 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_4 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_5 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_6 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_7 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_8 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_9 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_10 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_11 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_17_12 replica_16 replica_17 vss rppd w=2u l=1.65u b=0
-XRrep_18_1 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_2 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_3 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_4 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_5 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_6 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_7 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_8 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_9 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_10 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_11 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_18_12 replica_17 replica_18 vss rppd w=2u l=1.65u b=0
-XRrep_19_1 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_2 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_3 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_4 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_5 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_6 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_7 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_8 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_9 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_10 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_11 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_19_12 replica_18 replica_19 vss rppd w=2u l=1.65u b=0
-XRrep_20_1 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_2 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_3 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_4 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_5 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_6 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_7 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_8 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_9 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_10 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_11 replica_19 rep vss rppd w=2u l=1.65u b=0
-XRrep_20_12 replica_19 rep vss rppd w=2u l=1.65u b=0
+* Twelve parallel strings of twenty ladder units, so every unit and every inner link carries the ladder
+* current at I_T, and a link's resistance counts against a 4.96 kohm string rather than the whole Rrep.
+* The string tops and the ladder top meet at one vdd point, and rep is the strings' common junction.
+XRrep_1_1 vdd string_1_1 vss rppd w=2u l=1.65u b=0  ; same unit as the ladder, 248 ohm, 1 % mismatch each
+XRrep_1_2 string_1_1 string_1_2 vss rppd w=2u l=1.65u b=0
+XRrep_1_3 string_1_2 string_1_3 vss rppd w=2u l=1.65u b=0
+XRrep_1_4 string_1_3 string_1_4 vss rppd w=2u l=1.65u b=0
+XRrep_1_5 string_1_4 string_1_5 vss rppd w=2u l=1.65u b=0
+XRrep_1_6 string_1_5 string_1_6 vss rppd w=2u l=1.65u b=0
+XRrep_1_7 string_1_6 string_1_7 vss rppd w=2u l=1.65u b=0
+XRrep_1_8 string_1_7 string_1_8 vss rppd w=2u l=1.65u b=0
+XRrep_1_9 string_1_8 string_1_9 vss rppd w=2u l=1.65u b=0
+XRrep_1_10 string_1_9 string_1_10 vss rppd w=2u l=1.65u b=0
+XRrep_1_11 string_1_10 string_1_11 vss rppd w=2u l=1.65u b=0
+XRrep_1_12 string_1_11 string_1_12 vss rppd w=2u l=1.65u b=0
+XRrep_1_13 string_1_12 string_1_13 vss rppd w=2u l=1.65u b=0
+XRrep_1_14 string_1_13 string_1_14 vss rppd w=2u l=1.65u b=0
+XRrep_1_15 string_1_14 string_1_15 vss rppd w=2u l=1.65u b=0
+XRrep_1_16 string_1_15 string_1_16 vss rppd w=2u l=1.65u b=0
+XRrep_1_17 string_1_16 string_1_17 vss rppd w=2u l=1.65u b=0
+XRrep_1_18 string_1_17 string_1_18 vss rppd w=2u l=1.65u b=0
+XRrep_1_19 string_1_18 string_1_19 vss rppd w=2u l=1.65u b=0
+XRrep_1_20 string_1_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_2_1 vdd string_2_1 vss rppd w=2u l=1.65u b=0
+XRrep_2_2 string_2_1 string_2_2 vss rppd w=2u l=1.65u b=0
+XRrep_2_3 string_2_2 string_2_3 vss rppd w=2u l=1.65u b=0
+XRrep_2_4 string_2_3 string_2_4 vss rppd w=2u l=1.65u b=0
+XRrep_2_5 string_2_4 string_2_5 vss rppd w=2u l=1.65u b=0
+XRrep_2_6 string_2_5 string_2_6 vss rppd w=2u l=1.65u b=0
+XRrep_2_7 string_2_6 string_2_7 vss rppd w=2u l=1.65u b=0
+XRrep_2_8 string_2_7 string_2_8 vss rppd w=2u l=1.65u b=0
+XRrep_2_9 string_2_8 string_2_9 vss rppd w=2u l=1.65u b=0
+XRrep_2_10 string_2_9 string_2_10 vss rppd w=2u l=1.65u b=0
+XRrep_2_11 string_2_10 string_2_11 vss rppd w=2u l=1.65u b=0
+XRrep_2_12 string_2_11 string_2_12 vss rppd w=2u l=1.65u b=0
+XRrep_2_13 string_2_12 string_2_13 vss rppd w=2u l=1.65u b=0
+XRrep_2_14 string_2_13 string_2_14 vss rppd w=2u l=1.65u b=0
+XRrep_2_15 string_2_14 string_2_15 vss rppd w=2u l=1.65u b=0
+XRrep_2_16 string_2_15 string_2_16 vss rppd w=2u l=1.65u b=0
+XRrep_2_17 string_2_16 string_2_17 vss rppd w=2u l=1.65u b=0
+XRrep_2_18 string_2_17 string_2_18 vss rppd w=2u l=1.65u b=0
+XRrep_2_19 string_2_18 string_2_19 vss rppd w=2u l=1.65u b=0
+XRrep_2_20 string_2_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_3_1 vdd string_3_1 vss rppd w=2u l=1.65u b=0
+XRrep_3_2 string_3_1 string_3_2 vss rppd w=2u l=1.65u b=0
+XRrep_3_3 string_3_2 string_3_3 vss rppd w=2u l=1.65u b=0
+XRrep_3_4 string_3_3 string_3_4 vss rppd w=2u l=1.65u b=0
+XRrep_3_5 string_3_4 string_3_5 vss rppd w=2u l=1.65u b=0
+XRrep_3_6 string_3_5 string_3_6 vss rppd w=2u l=1.65u b=0
+XRrep_3_7 string_3_6 string_3_7 vss rppd w=2u l=1.65u b=0
+XRrep_3_8 string_3_7 string_3_8 vss rppd w=2u l=1.65u b=0
+XRrep_3_9 string_3_8 string_3_9 vss rppd w=2u l=1.65u b=0
+XRrep_3_10 string_3_9 string_3_10 vss rppd w=2u l=1.65u b=0
+XRrep_3_11 string_3_10 string_3_11 vss rppd w=2u l=1.65u b=0
+XRrep_3_12 string_3_11 string_3_12 vss rppd w=2u l=1.65u b=0
+XRrep_3_13 string_3_12 string_3_13 vss rppd w=2u l=1.65u b=0
+XRrep_3_14 string_3_13 string_3_14 vss rppd w=2u l=1.65u b=0
+XRrep_3_15 string_3_14 string_3_15 vss rppd w=2u l=1.65u b=0
+XRrep_3_16 string_3_15 string_3_16 vss rppd w=2u l=1.65u b=0
+XRrep_3_17 string_3_16 string_3_17 vss rppd w=2u l=1.65u b=0
+XRrep_3_18 string_3_17 string_3_18 vss rppd w=2u l=1.65u b=0
+XRrep_3_19 string_3_18 string_3_19 vss rppd w=2u l=1.65u b=0
+XRrep_3_20 string_3_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_4_1 vdd string_4_1 vss rppd w=2u l=1.65u b=0
+XRrep_4_2 string_4_1 string_4_2 vss rppd w=2u l=1.65u b=0
+XRrep_4_3 string_4_2 string_4_3 vss rppd w=2u l=1.65u b=0
+XRrep_4_4 string_4_3 string_4_4 vss rppd w=2u l=1.65u b=0
+XRrep_4_5 string_4_4 string_4_5 vss rppd w=2u l=1.65u b=0
+XRrep_4_6 string_4_5 string_4_6 vss rppd w=2u l=1.65u b=0
+XRrep_4_7 string_4_6 string_4_7 vss rppd w=2u l=1.65u b=0
+XRrep_4_8 string_4_7 string_4_8 vss rppd w=2u l=1.65u b=0
+XRrep_4_9 string_4_8 string_4_9 vss rppd w=2u l=1.65u b=0
+XRrep_4_10 string_4_9 string_4_10 vss rppd w=2u l=1.65u b=0
+XRrep_4_11 string_4_10 string_4_11 vss rppd w=2u l=1.65u b=0
+XRrep_4_12 string_4_11 string_4_12 vss rppd w=2u l=1.65u b=0
+XRrep_4_13 string_4_12 string_4_13 vss rppd w=2u l=1.65u b=0
+XRrep_4_14 string_4_13 string_4_14 vss rppd w=2u l=1.65u b=0
+XRrep_4_15 string_4_14 string_4_15 vss rppd w=2u l=1.65u b=0
+XRrep_4_16 string_4_15 string_4_16 vss rppd w=2u l=1.65u b=0
+XRrep_4_17 string_4_16 string_4_17 vss rppd w=2u l=1.65u b=0
+XRrep_4_18 string_4_17 string_4_18 vss rppd w=2u l=1.65u b=0
+XRrep_4_19 string_4_18 string_4_19 vss rppd w=2u l=1.65u b=0
+XRrep_4_20 string_4_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_5_1 vdd string_5_1 vss rppd w=2u l=1.65u b=0
+XRrep_5_2 string_5_1 string_5_2 vss rppd w=2u l=1.65u b=0
+XRrep_5_3 string_5_2 string_5_3 vss rppd w=2u l=1.65u b=0
+XRrep_5_4 string_5_3 string_5_4 vss rppd w=2u l=1.65u b=0
+XRrep_5_5 string_5_4 string_5_5 vss rppd w=2u l=1.65u b=0
+XRrep_5_6 string_5_5 string_5_6 vss rppd w=2u l=1.65u b=0
+XRrep_5_7 string_5_6 string_5_7 vss rppd w=2u l=1.65u b=0
+XRrep_5_8 string_5_7 string_5_8 vss rppd w=2u l=1.65u b=0
+XRrep_5_9 string_5_8 string_5_9 vss rppd w=2u l=1.65u b=0
+XRrep_5_10 string_5_9 string_5_10 vss rppd w=2u l=1.65u b=0
+XRrep_5_11 string_5_10 string_5_11 vss rppd w=2u l=1.65u b=0
+XRrep_5_12 string_5_11 string_5_12 vss rppd w=2u l=1.65u b=0
+XRrep_5_13 string_5_12 string_5_13 vss rppd w=2u l=1.65u b=0
+XRrep_5_14 string_5_13 string_5_14 vss rppd w=2u l=1.65u b=0
+XRrep_5_15 string_5_14 string_5_15 vss rppd w=2u l=1.65u b=0
+XRrep_5_16 string_5_15 string_5_16 vss rppd w=2u l=1.65u b=0
+XRrep_5_17 string_5_16 string_5_17 vss rppd w=2u l=1.65u b=0
+XRrep_5_18 string_5_17 string_5_18 vss rppd w=2u l=1.65u b=0
+XRrep_5_19 string_5_18 string_5_19 vss rppd w=2u l=1.65u b=0
+XRrep_5_20 string_5_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_6_1 vdd string_6_1 vss rppd w=2u l=1.65u b=0
+XRrep_6_2 string_6_1 string_6_2 vss rppd w=2u l=1.65u b=0
+XRrep_6_3 string_6_2 string_6_3 vss rppd w=2u l=1.65u b=0
+XRrep_6_4 string_6_3 string_6_4 vss rppd w=2u l=1.65u b=0
+XRrep_6_5 string_6_4 string_6_5 vss rppd w=2u l=1.65u b=0
+XRrep_6_6 string_6_5 string_6_6 vss rppd w=2u l=1.65u b=0
+XRrep_6_7 string_6_6 string_6_7 vss rppd w=2u l=1.65u b=0
+XRrep_6_8 string_6_7 string_6_8 vss rppd w=2u l=1.65u b=0
+XRrep_6_9 string_6_8 string_6_9 vss rppd w=2u l=1.65u b=0
+XRrep_6_10 string_6_9 string_6_10 vss rppd w=2u l=1.65u b=0
+XRrep_6_11 string_6_10 string_6_11 vss rppd w=2u l=1.65u b=0
+XRrep_6_12 string_6_11 string_6_12 vss rppd w=2u l=1.65u b=0
+XRrep_6_13 string_6_12 string_6_13 vss rppd w=2u l=1.65u b=0
+XRrep_6_14 string_6_13 string_6_14 vss rppd w=2u l=1.65u b=0
+XRrep_6_15 string_6_14 string_6_15 vss rppd w=2u l=1.65u b=0
+XRrep_6_16 string_6_15 string_6_16 vss rppd w=2u l=1.65u b=0
+XRrep_6_17 string_6_16 string_6_17 vss rppd w=2u l=1.65u b=0
+XRrep_6_18 string_6_17 string_6_18 vss rppd w=2u l=1.65u b=0
+XRrep_6_19 string_6_18 string_6_19 vss rppd w=2u l=1.65u b=0
+XRrep_6_20 string_6_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_7_1 vdd string_7_1 vss rppd w=2u l=1.65u b=0
+XRrep_7_2 string_7_1 string_7_2 vss rppd w=2u l=1.65u b=0
+XRrep_7_3 string_7_2 string_7_3 vss rppd w=2u l=1.65u b=0
+XRrep_7_4 string_7_3 string_7_4 vss rppd w=2u l=1.65u b=0
+XRrep_7_5 string_7_4 string_7_5 vss rppd w=2u l=1.65u b=0
+XRrep_7_6 string_7_5 string_7_6 vss rppd w=2u l=1.65u b=0
+XRrep_7_7 string_7_6 string_7_7 vss rppd w=2u l=1.65u b=0
+XRrep_7_8 string_7_7 string_7_8 vss rppd w=2u l=1.65u b=0
+XRrep_7_9 string_7_8 string_7_9 vss rppd w=2u l=1.65u b=0
+XRrep_7_10 string_7_9 string_7_10 vss rppd w=2u l=1.65u b=0
+XRrep_7_11 string_7_10 string_7_11 vss rppd w=2u l=1.65u b=0
+XRrep_7_12 string_7_11 string_7_12 vss rppd w=2u l=1.65u b=0
+XRrep_7_13 string_7_12 string_7_13 vss rppd w=2u l=1.65u b=0
+XRrep_7_14 string_7_13 string_7_14 vss rppd w=2u l=1.65u b=0
+XRrep_7_15 string_7_14 string_7_15 vss rppd w=2u l=1.65u b=0
+XRrep_7_16 string_7_15 string_7_16 vss rppd w=2u l=1.65u b=0
+XRrep_7_17 string_7_16 string_7_17 vss rppd w=2u l=1.65u b=0
+XRrep_7_18 string_7_17 string_7_18 vss rppd w=2u l=1.65u b=0
+XRrep_7_19 string_7_18 string_7_19 vss rppd w=2u l=1.65u b=0
+XRrep_7_20 string_7_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_8_1 vdd string_8_1 vss rppd w=2u l=1.65u b=0
+XRrep_8_2 string_8_1 string_8_2 vss rppd w=2u l=1.65u b=0
+XRrep_8_3 string_8_2 string_8_3 vss rppd w=2u l=1.65u b=0
+XRrep_8_4 string_8_3 string_8_4 vss rppd w=2u l=1.65u b=0
+XRrep_8_5 string_8_4 string_8_5 vss rppd w=2u l=1.65u b=0
+XRrep_8_6 string_8_5 string_8_6 vss rppd w=2u l=1.65u b=0
+XRrep_8_7 string_8_6 string_8_7 vss rppd w=2u l=1.65u b=0
+XRrep_8_8 string_8_7 string_8_8 vss rppd w=2u l=1.65u b=0
+XRrep_8_9 string_8_8 string_8_9 vss rppd w=2u l=1.65u b=0
+XRrep_8_10 string_8_9 string_8_10 vss rppd w=2u l=1.65u b=0
+XRrep_8_11 string_8_10 string_8_11 vss rppd w=2u l=1.65u b=0
+XRrep_8_12 string_8_11 string_8_12 vss rppd w=2u l=1.65u b=0
+XRrep_8_13 string_8_12 string_8_13 vss rppd w=2u l=1.65u b=0
+XRrep_8_14 string_8_13 string_8_14 vss rppd w=2u l=1.65u b=0
+XRrep_8_15 string_8_14 string_8_15 vss rppd w=2u l=1.65u b=0
+XRrep_8_16 string_8_15 string_8_16 vss rppd w=2u l=1.65u b=0
+XRrep_8_17 string_8_16 string_8_17 vss rppd w=2u l=1.65u b=0
+XRrep_8_18 string_8_17 string_8_18 vss rppd w=2u l=1.65u b=0
+XRrep_8_19 string_8_18 string_8_19 vss rppd w=2u l=1.65u b=0
+XRrep_8_20 string_8_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_9_1 vdd string_9_1 vss rppd w=2u l=1.65u b=0
+XRrep_9_2 string_9_1 string_9_2 vss rppd w=2u l=1.65u b=0
+XRrep_9_3 string_9_2 string_9_3 vss rppd w=2u l=1.65u b=0
+XRrep_9_4 string_9_3 string_9_4 vss rppd w=2u l=1.65u b=0
+XRrep_9_5 string_9_4 string_9_5 vss rppd w=2u l=1.65u b=0
+XRrep_9_6 string_9_5 string_9_6 vss rppd w=2u l=1.65u b=0
+XRrep_9_7 string_9_6 string_9_7 vss rppd w=2u l=1.65u b=0
+XRrep_9_8 string_9_7 string_9_8 vss rppd w=2u l=1.65u b=0
+XRrep_9_9 string_9_8 string_9_9 vss rppd w=2u l=1.65u b=0
+XRrep_9_10 string_9_9 string_9_10 vss rppd w=2u l=1.65u b=0
+XRrep_9_11 string_9_10 string_9_11 vss rppd w=2u l=1.65u b=0
+XRrep_9_12 string_9_11 string_9_12 vss rppd w=2u l=1.65u b=0
+XRrep_9_13 string_9_12 string_9_13 vss rppd w=2u l=1.65u b=0
+XRrep_9_14 string_9_13 string_9_14 vss rppd w=2u l=1.65u b=0
+XRrep_9_15 string_9_14 string_9_15 vss rppd w=2u l=1.65u b=0
+XRrep_9_16 string_9_15 string_9_16 vss rppd w=2u l=1.65u b=0
+XRrep_9_17 string_9_16 string_9_17 vss rppd w=2u l=1.65u b=0
+XRrep_9_18 string_9_17 string_9_18 vss rppd w=2u l=1.65u b=0
+XRrep_9_19 string_9_18 string_9_19 vss rppd w=2u l=1.65u b=0
+XRrep_9_20 string_9_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_10_1 vdd string_10_1 vss rppd w=2u l=1.65u b=0
+XRrep_10_2 string_10_1 string_10_2 vss rppd w=2u l=1.65u b=0
+XRrep_10_3 string_10_2 string_10_3 vss rppd w=2u l=1.65u b=0
+XRrep_10_4 string_10_3 string_10_4 vss rppd w=2u l=1.65u b=0
+XRrep_10_5 string_10_4 string_10_5 vss rppd w=2u l=1.65u b=0
+XRrep_10_6 string_10_5 string_10_6 vss rppd w=2u l=1.65u b=0
+XRrep_10_7 string_10_6 string_10_7 vss rppd w=2u l=1.65u b=0
+XRrep_10_8 string_10_7 string_10_8 vss rppd w=2u l=1.65u b=0
+XRrep_10_9 string_10_8 string_10_9 vss rppd w=2u l=1.65u b=0
+XRrep_10_10 string_10_9 string_10_10 vss rppd w=2u l=1.65u b=0
+XRrep_10_11 string_10_10 string_10_11 vss rppd w=2u l=1.65u b=0
+XRrep_10_12 string_10_11 string_10_12 vss rppd w=2u l=1.65u b=0
+XRrep_10_13 string_10_12 string_10_13 vss rppd w=2u l=1.65u b=0
+XRrep_10_14 string_10_13 string_10_14 vss rppd w=2u l=1.65u b=0
+XRrep_10_15 string_10_14 string_10_15 vss rppd w=2u l=1.65u b=0
+XRrep_10_16 string_10_15 string_10_16 vss rppd w=2u l=1.65u b=0
+XRrep_10_17 string_10_16 string_10_17 vss rppd w=2u l=1.65u b=0
+XRrep_10_18 string_10_17 string_10_18 vss rppd w=2u l=1.65u b=0
+XRrep_10_19 string_10_18 string_10_19 vss rppd w=2u l=1.65u b=0
+XRrep_10_20 string_10_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_11_1 vdd string_11_1 vss rppd w=2u l=1.65u b=0
+XRrep_11_2 string_11_1 string_11_2 vss rppd w=2u l=1.65u b=0
+XRrep_11_3 string_11_2 string_11_3 vss rppd w=2u l=1.65u b=0
+XRrep_11_4 string_11_3 string_11_4 vss rppd w=2u l=1.65u b=0
+XRrep_11_5 string_11_4 string_11_5 vss rppd w=2u l=1.65u b=0
+XRrep_11_6 string_11_5 string_11_6 vss rppd w=2u l=1.65u b=0
+XRrep_11_7 string_11_6 string_11_7 vss rppd w=2u l=1.65u b=0
+XRrep_11_8 string_11_7 string_11_8 vss rppd w=2u l=1.65u b=0
+XRrep_11_9 string_11_8 string_11_9 vss rppd w=2u l=1.65u b=0
+XRrep_11_10 string_11_9 string_11_10 vss rppd w=2u l=1.65u b=0
+XRrep_11_11 string_11_10 string_11_11 vss rppd w=2u l=1.65u b=0
+XRrep_11_12 string_11_11 string_11_12 vss rppd w=2u l=1.65u b=0
+XRrep_11_13 string_11_12 string_11_13 vss rppd w=2u l=1.65u b=0
+XRrep_11_14 string_11_13 string_11_14 vss rppd w=2u l=1.65u b=0
+XRrep_11_15 string_11_14 string_11_15 vss rppd w=2u l=1.65u b=0
+XRrep_11_16 string_11_15 string_11_16 vss rppd w=2u l=1.65u b=0
+XRrep_11_17 string_11_16 string_11_17 vss rppd w=2u l=1.65u b=0
+XRrep_11_18 string_11_17 string_11_18 vss rppd w=2u l=1.65u b=0
+XRrep_11_19 string_11_18 string_11_19 vss rppd w=2u l=1.65u b=0
+XRrep_11_20 string_11_19 rep vss rppd w=2u l=1.65u b=0
+XRrep_12_1 vdd string_12_1 vss rppd w=2u l=1.65u b=0
+XRrep_12_2 string_12_1 string_12_2 vss rppd w=2u l=1.65u b=0
+XRrep_12_3 string_12_2 string_12_3 vss rppd w=2u l=1.65u b=0
+XRrep_12_4 string_12_3 string_12_4 vss rppd w=2u l=1.65u b=0
+XRrep_12_5 string_12_4 string_12_5 vss rppd w=2u l=1.65u b=0
+XRrep_12_6 string_12_5 string_12_6 vss rppd w=2u l=1.65u b=0
+XRrep_12_7 string_12_6 string_12_7 vss rppd w=2u l=1.65u b=0
+XRrep_12_8 string_12_7 string_12_8 vss rppd w=2u l=1.65u b=0
+XRrep_12_9 string_12_8 string_12_9 vss rppd w=2u l=1.65u b=0
+XRrep_12_10 string_12_9 string_12_10 vss rppd w=2u l=1.65u b=0
+XRrep_12_11 string_12_10 string_12_11 vss rppd w=2u l=1.65u b=0
+XRrep_12_12 string_12_11 string_12_12 vss rppd w=2u l=1.65u b=0
+XRrep_12_13 string_12_12 string_12_13 vss rppd w=2u l=1.65u b=0
+XRrep_12_14 string_12_13 string_12_14 vss rppd w=2u l=1.65u b=0
+XRrep_12_15 string_12_14 string_12_15 vss rppd w=2u l=1.65u b=0
+XRrep_12_16 string_12_15 string_12_16 vss rppd w=2u l=1.65u b=0
+XRrep_12_17 string_12_16 string_12_17 vss rppd w=2u l=1.65u b=0
+XRrep_12_18 string_12_17 string_12_18 vss rppd w=2u l=1.65u b=0
+XRrep_12_19 string_12_18 string_12_19 vss rppd w=2u l=1.65u b=0
+XRrep_12_20 string_12_19 rep vss rppd w=2u l=1.65u b=0
 
 * LADDER
 XRladder_1 vdd ladder_1 vss rppd w=2u l=1.65u b=0  ; taps at 17 (lower edge) and 23 units (upper edge)
@@ -356,8 +358,6 @@ XMlow_out_n lo low_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * WIRE LOADS
 * Estimates from Metal3 (12 aF/um2, 31 aF/um an edge) and Metal2 (18 aF/um2, 35 aF/um an edge).
-Cwire_rep rep vss 15f  ; 200 um of Metal3, 1 um wide, from the core
-Cwire_lad lad vss 15f  ; 200 um of Metal3, 1 um wide, from the core
 Cwire_low_tap ladder_17 vss 5f  ; 60 um of Metal2, 0.5 um wide, to the lower preamplifier
 Cwire_high_tap lad vss 5f  ; 60 um of Metal2, 0.5 um wide, to the upper preamplifier
 
