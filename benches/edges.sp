@@ -19,11 +19,10 @@ Vss vss 0 0
 
 * CORE AS THE TOP CONNECTS IT
 Iibias vdd ibias {ibias_nominal}
-Xmatch rfin gate vss acl_match
+Xrf rfin gate src drain ibias vss vss vss vdd vdd vss replica ladder_sense nbias vss vdd vss acl_rf_path
 Rport rfin vss 50
-Xsource src vss acl_inductor ind=1.3n
 Xload drain vdd vss acl_load
-Xcore rfin gate src drain ibias vss vss vss vdd vdd vss replica ladder_sense nbias vdd vss acl_core
+.include $ROOT/spice/acl_rf_path.spice
 Vladder lad ladder_sense 0
 
 * The replica is read at its window voltage, and the window takes the bench current in its place.

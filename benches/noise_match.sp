@@ -23,10 +23,7 @@ Vclk clk 0 0
 
 * TWO-PORT WITH PORT 2 AT THE DRAIN
 * The sequencer is left out and its outputs are held by sources (cold state, no precharge, clock stopped).
-Xmatch_a rfin_a gate_a 0 acl_match
-Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a vdd 0 acl_core
-XLs_a src_a 0 acl_inductor ind=1.3n
-Cwire_src_a src_a 0 7f
+Xrf_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a 0 vdd 0 acl_rf_path
 Xwindow_a rep_a lad_a nbias_a clk vdd 0 hi_a lo_a acl_window
 Cwire_rep_a rep_a 0 15f
 Cwire_lad_a lad_a 0 15f
@@ -36,10 +33,7 @@ V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
 * ONE-PORT WITH THE LOAD IN PLACE
 * Iin_b stays at zero during sp and is raised for the ac runs alone. It adds no port source, because
 * sp gives SOpt only with exactly two.
-Xmatch_b rfin_b gate_b 0 acl_match
-Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b vdd 0 acl_core
-XLs_b src_b 0 acl_inductor ind=1.3n
-Cwire_src_b src_b 0 7f
+Xrf_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b 0 vdd 0 acl_rf_path
 Vsense_b vdd vdd_b 0
 Xload_b drain_b vdd_b 0 acl_load
 Xwindow_b rep_b lad_b nbias_b clk vdd 0 hi_b lo_b acl_window
@@ -51,6 +45,8 @@ Iin_b 0 rfin_b dc 0 ac 0
 * corner sensors, read once before the search moves temperature and supply
 Btemp tsense 0 v=temper
 Rtemp tsense 0 1k
+
+.include $ROOT/spice/acl_rf_path.spice
 
 .control
 set num_threads=1

@@ -20,10 +20,7 @@ Vclk clk 0 0
 
 * TWO-PORT WITH PORT 2 AT THE DRAIN
 * The sequencer is left out and its outputs are held by sources (cold state, no precharge, clock stopped).
-Xmatch_a rfin_a gate_a 0 acl_match
-Xcore_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a vdd 0 acl_core
-XLs_a src_a 0 acl_inductor ind=1.3n
-Cwire_src_a src_a 0 7f
+Xrf_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a 0 vdd 0 acl_rf_path
 Xwindow_a rep_a lad_a nbias_a clk vdd 0 hi_a lo_a acl_window
 Cwire_rep_a rep_a 0 15f
 Cwire_lad_a lad_a 0 15f
@@ -31,16 +28,15 @@ V1 rfin_a 0 dc 0 ac 1 portnum 1 z0 50
 V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
 
 * ONE-PORT WITH THE LOAD IN PLACE
-Xmatch_b rfin_b gate_b 0 acl_match
-Xcore_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b vdd 0 acl_core
-XLs_b src_b 0 acl_inductor ind=1.3n
-Cwire_src_b src_b 0 7f
+Xrf_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b 0 vdd 0 acl_rf_path
 Vsense_b vdd vdd_b 0
 Xload_b drain_b vdd_b 0 acl_load
 Xwindow_b rep_b lad_b nbias_b clk vdd 0 hi_b lo_b acl_window
 Cwire_rep_b rep_b 0 15f
 Cwire_lad_b lad_b 0 15f
 V3 rfin_b 0 dc 0 ac 0 portnum 3 z0 50
+
+.include $ROOT/spice/acl_rf_path.spice
 
 .control
 set num_threads=1

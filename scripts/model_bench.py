@@ -75,31 +75,93 @@ def supplies(vdd):
 
 # DECKS
 # The analog part of acl_top, as spice/acl_top.spice wires it, with the sequencer left out and its outputs
-# cold, pre and clk_cmp driven by the bench. A zero-volt source in series with Ls reads the core current.
+# cold, pre and clk_cmp driven by the bench. The top ties the RF path's Ls return to vss, and the bench
+# puts a zero-volt source there instead, which reads the core current.
 
-def analog_top():
-    text = (ROOT / "spice" / "acl_top.spice").read_text()
+RF_PATH = "acl_rf_path"
+LS_RETURN = "ls_return"
+
+
+def subcircuit(path, name):
+    """Ports and body lines of the one subcircuit NAME in a SPICE file, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchFault(f"{path} cannot be read ({error})")
     joined = re.sub(r"\n\+", " ", text)
-    match = re.search(r"^\.subckt\s+acl_top\b[^\n]*\n(.*?)^\.ends", joined, re.S | re.M | re.I)
-    if not match:
-        raise BenchFault("spice/acl_top.spice holds no acl_top subcircuit")
+    found = re.findall(rf"^\.subckt\s+{name}\b([^\n]*)\n(.*?)^\.ends", joined, re.S | re.M | re.I)
+    if len(found) != 1:
+        raise BenchFault(f"{path} holds {len(found)} {name} subcircuits, expected one")
+    header, body = found[0]
+    ports = [field for field in header.split() if "=" not in field]
+    lines = [line.split(";")[0].rstrip() for line in body.splitlines() if not line.lstrip().startswith("*")]
+    return ports, [line for line in lines if line.split()]
+
+
+def instance(fields):
+    """The nets and the subcircuit of an X line, its parameters left out."""
+    if fields[0][0] not in "xX":
+        return [], ""
+    names = [field for field in fields[1:] if "=" not in field]
+    return names[:-1], names[-1] if names else ""
+
+
+def rf_path_file(root, top_text):
+    """The RF-path file that acl_top includes, with $ROOT as the project's root."""
+    names = re.findall(r"^\.include\s+(\S+)", top_text, re.M | re.I)
+    names = [name.strip("'\"") for name in names if Path(name.strip("'\"")).name == f"{RF_PATH}.spice"]
+    if len(names) != 1:
+        raise BenchFault(f"spice/acl_top.spice includes {len(names)} {RF_PATH}.spice files, expected one")
+    name = names[0].replace("$ROOT", str(root))
+    return Path(name) if Path(name).is_absolute() else Path(root) / name
+
+
+def rf_path(path):
+    """The RF path's subcircuit, checked to end Ls at its return port."""
+    ports, lines = subcircuit(path, RF_PATH)
+    if LS_RETURN not in ports:
+        raise BenchFault(f"{path}: {RF_PATH} has no {LS_RETURN} port")
+    instances = [instance(line.split()) for line in lines]
+    ends = sorted([LS_RETURN, "src"])
+    ls = [nets for nets, cell in instances if cell == "acl_inductor" and sorted(nets) == ends]
+    users = [line for line in lines if LS_RETURN in line.split()[1:]]
+    if len(ls) != 1 or len(users) != 1:
+        raise BenchFault(f"{path}: {LS_RETURN} must end Ls (an acl_inductor from src) and nothing else, "
+                         f"found {len(users)} elements on it")
+    definition = [f".subckt {RF_PATH} {' '.join(ports)}", *lines, f".ends {RF_PATH}"]
+    return ports, definition
+
+
+def analog_top(root=ROOT):
+    top = Path(root) / "spice" / "acl_top.spice"
+    try:
+        top_text = top.read_text()
+    except OSError as error:
+        raise BenchFault(f"{top} cannot be read ({error})")
+    ports, definition = rf_path(rf_path_file(root, top_text))
+    _, lines = subcircuit(top, "acl_top")
     body = []
-    sequencer = inductor = 0
-    for line in match.group(1).splitlines():
+    sequencers = paths = 0
+    for line in lines:
         fields = line.split()
-        if fields and fields[0][0] in "xX" and fields[-1] == "acl_seq":
-            sequencer += 1
+        nets, cell = instance(fields)
+        if cell == "acl_seq":
+            sequencers += 1
             continue
-        if fields and fields[0].lower() == "xls":
-            if fields[1] != "src":
-                raise BenchFault(f"Ls no longer starts at src: {line}")
-            line = line.replace(" src ", " src_sense ", 1)
-            body.append("Vcore src src_sense 0")
-            inductor += 1
+        if cell == RF_PATH:
+            paths += 1
+            if len(fields) != len(nets) + 2 or len(nets) != len(ports):
+                raise BenchFault(f"acl_top connects {len(nets)} nets to {RF_PATH}'s {len(ports)} ports: {line}")
+            where = ports.index(LS_RETURN)
+            if nets[where] != "vss":
+                raise BenchFault(f"acl_top no longer ties Ls's return to vss: {line}")
+            nets[where] = "src_sense"
+            line = " ".join([fields[0], *nets, cell])
+            body.append("Vcore src_sense vss 0")
         body.append(line)
-    if sequencer != 1 or inductor != 1:
-        raise BenchFault(f"acl_top has {sequencer} sequencers and {inductor} Ls lines, expected one each")
-    return body
+    if sequencers != 1 or paths != 1:
+        raise BenchFault(f"acl_top has {sequencers} sequencers and {paths} RF paths, expected one each")
+    return definition + [""] + body
 
 
 def deck_head(title, settings):
@@ -134,7 +196,7 @@ def deck_head(title, settings):
         "Vclk clk_source 0 0",
         "Rclk clk_source clk_cmp 1k",
         "",
-        "* CORE, MATCH, LOAD AND WINDOW",
+        "* RF PATH, LOAD AND WINDOW",
         *analog_top(),
         "",
         "* PORT",

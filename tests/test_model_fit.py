@@ -179,13 +179,6 @@ def test_supplies_stay_in_range_and_apart():
         assert 1.08 < test < 1.32 and test not in fit
 
 
-def test_analog_top_leaves_out_the_sequencer():
-    body = model_bench.analog_top()
-    assert not any(line.split()[-1] == "acl_seq" for line in body if line.split())
-    assert "Vcore src src_sense 0" in body
-    assert any(line.startswith("XLs src_sense ") for line in body)
-
-
 def test_bench_fails_without_signoff_settings():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     completed = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py")], cwd=ROOT,

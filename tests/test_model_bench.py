@@ -1,0 +1,135 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_bench  # noqa: E402
+
+SETTINGS = {"SIGNOFF_HEADER": "/signoff/header.spice", "SIGNOFF_NETLIST": "/signoff/cells.spice"}
+
+
+def elements(lines):
+    """Top-level element lines and the subcircuit definitions of a deck, by name."""
+    top, definitions, inside = [], {}, None
+    for line in lines:
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1]
+            definitions.setdefault(inside, []).append([fields])
+        elif keyword == ".ends":
+            inside = None
+        elif inside:
+            definitions[inside][-1].append(fields)
+        elif not keyword.startswith("."):
+            top.append(fields)
+    return top, definitions
+
+
+@pytest.fixture
+def deck(tmp_path):
+    path = tmp_path / "model_fit.sp"
+    model_bench.write_deck(path, "model bench test deck", SETTINGS, [])
+    return path.read_text().splitlines()
+
+
+# THE REPOSITORY'S OWN FILES
+
+def test_deck_has_one_rf_path_and_no_sequencer(deck):
+    top, definitions = elements(deck)
+    assert list(definitions) == ["acl_rf_path"]
+    assert len(definitions["acl_rf_path"]) == 1
+    cells = [model_bench.instance(fields)[1] for fields in top]
+    assert cells.count("acl_rf_path") == 1
+    assert "acl_seq" not in cells and "acl_top" not in cells
+    assert "acl_core" not in cells and "acl_match" not in cells
+
+
+def test_sense_source_is_in_series_with_the_return_of_ls(deck):
+    top, definitions = elements(deck)
+    header, *body = definitions["acl_rf_path"][0]
+    ports = header[2:]
+    on_sense = [fields for fields in top if "src_sense" in fields[1:]]
+    assert len(on_sense) == 2
+    sources = [fields for fields in on_sense if fields[0].lower() == "vcore"]
+    assert sources == [["Vcore", "src_sense", "vss", "0"]]
+    nets, cell = model_bench.instance(next(fields for fields in on_sense if fields[0].lower() != "vcore"))
+    assert cell == "acl_rf_path"
+    assert [port for port, net in zip(ports, nets) if net == "src_sense"] == ["ls_return"]
+
+    inside = [fields for fields in body if "ls_return" in fields[1:]]
+    assert len(inside) == 1
+    nets, cell = model_bench.instance(inside[0])
+    assert inside[0][0] == "XLs" and cell == "acl_inductor" and nets == ["src", "ls_return"]
+
+
+def test_deck_includes_only_the_signoff_files(deck):
+    includes = [line.split()[1] for line in deck if line.lower().startswith(".include")]
+    assert includes == [SETTINGS["SIGNOFF_HEADER"], SETTINGS["SIGNOFF_NETLIST"]]
+    assert not any("$ROOT" in line for line in deck)
+
+
+# EDITED COPIES
+
+@pytest.fixture
+def copy(tmp_path):
+    (tmp_path / "spice").mkdir()
+    for name in ("acl_top.spice", "acl_rf_path.spice"):
+        shutil.copy(ROOT / "spice" / name, tmp_path / "spice" / name)
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_copy_builds_as_the_repository_does(copy):
+    assert model_bench.analog_top(copy) == model_bench.analog_top()
+
+
+def test_fails_when_the_top_ties_the_return_elsewhere(copy):
+    edit(copy / "spice" / "acl_top.spice", "nbias vss vdd vss acl_rf_path", "nbias src vdd vss acl_rf_path")
+    with pytest.raises(model_bench.BenchFault, match="tie"):
+        model_bench.analog_top(copy)
+
+
+def test_fails_when_ls_no_longer_ends_at_the_return_port(copy):
+    edit(copy / "spice" / "acl_rf_path.spice", "XLs src ls_return", "XLs src vss")
+    with pytest.raises(model_bench.BenchFault, match="ls_return"):
+        model_bench.analog_top(copy)
+
+
+def test_fails_when_the_rf_path_file_is_missing(copy):
+    (copy / "spice" / "acl_rf_path.spice").unlink()
+    with pytest.raises(model_bench.BenchFault, match="cannot be read"):
+        model_bench.analog_top(copy)
+
+
+def test_fails_when_the_top_no_longer_includes_the_rf_path(copy):
+    edit(copy / "spice" / "acl_top.spice", ".include $ROOT/spice/acl_rf_path.spice", "")
+    with pytest.raises(model_bench.BenchFault, match="includes 0"):
+        model_bench.analog_top(copy)
+
+
+def test_fails_on_a_second_rf_path(copy):
+    top = copy / "spice" / "acl_top.spice"
+    line = next(line for line in top.read_text().splitlines() if line.startswith("Xrf "))
+    edit(top, line, line + "\n" + line.replace("Xrf ", "Xrf_copy ", 1))
+    with pytest.raises(model_bench.BenchFault, match="2 RF paths"):
+        model_bench.analog_top(copy)
+
+
+def test_fails_without_the_sequencer(copy):
+    top = copy / "spice" / "acl_top.spice"
+    line = next(line for line in top.read_text().splitlines() if line.split()[-1:] == ["acl_seq"])
+    edit(top, line, "")
+    with pytest.raises(model_bench.BenchFault, match="0 sequencers"):
+        model_bench.analog_top(copy)
