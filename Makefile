@@ -66,6 +66,11 @@ selftest: seq extract
 model: seq extract
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+# the drawn core alone, as row te_core of signoff/acl_core.toml judges it
+.PHONY: core
+core: extract
+	signoff sim signoff/acl_core.toml core --corner $(CORNER)
+
 flow:
 	signoff sim $(CONFIG) seq_flow --corner typ
 
