@@ -256,12 +256,12 @@ mismatch model scales the threshold draw with m, and draws the length once a dev
 - The pex check accepted a merged netlist made from an older layout, since it still matched the schematic
   and held enough capacitance. The Makefile remakes the merged netlist whenever the layout changes.
 - `signoff sim` labels its rows "met on the schematic" even where the run's cells hold the extracted core.
-  In kind models that is only a label, and `signoff run` passes the row with a note. In kind analog
-  `signoff run` fails the row (te_core of acl_core.toml) whenever the bench holds a cell with no layout,
-  although the tool's own page says that such a cell is only noted. The rf bench needs the match, load,
-  window, sequencer and inductors, which are never drawn, so te_core stands in signoff/pending with a
-  'tool:' reason, and row te of the models configuration covers Te on the same extracted core.
-- Kind analog takes no netlist key on a cell, so acl_core.toml names the sequencer by its schematic key.
+  In kind models that is only a label, and `signoff run` passes the row with a note. In kind analog a row is
+  signed off on layout only when every cell that its bench holds is drawn, as `signoff help spec` says, and a
+  bench that holds an undrawn cell fails the row. te_core's first bench was the rf bench, which holds the
+  match, load, window, sequencer and inductors, so acl_core.toml ended SIGNOFF OPEN. We first listed that as
+  a fault of the tool, which it is not. The row now has a bench of its own that holds acl_core alone (see
+  "Bench core for te_core").
 - Two `signoff sim` runs of one bench of one configuration share a folder and empty it for each other. Runs
   at several corners go in one call (`--corner a,b -j N`), or through another configuration name.
 
@@ -352,3 +352,67 @@ their flags. Bench current, trim and mode are driven per case, so each fault cod
 missing bench current, a biased ambient state and codes 0 and 15 are covered, and any unknown output while
 rst_n is high counts as a failure.
 
+
+## KLayout runs that share a TMPDIR
+
+A clean-clone CI run of commit d9e9d5f ended SIGNOFF FAIL. The build of the fault dac_fixed_units_on_msb
+stopped with FileNotFoundError on TMPDIR/via_stack_code_pre.py while the build of ramb_half_width ran KLayout
+at the same moment. The kit's PCell library writes and then deletes that file (and other *_pre.py files) in
+TMPDIR at every KLayout start, and signoff builds the planted faults side by side. Earlier runs had passed
+because the two starts happened not to overlap. The Makefile's KLAYOUT macro now gives every KLayout run a
+fresh folder under build/tmp as its TMPDIR, and no other project script starts KLayout.
+
+## Bench core for te_core
+
+te_core of acl_core.toml is judged by the bench core (benches/core.sp), which holds acl_core alone. The match,
+Ls, the drain load and the supply decoupling are the deck's own kit devices of the blocks' sizes (Cblk and Cp
+as cap_cmim, Rs and Rload as rppd), and Lg, Llf and Ls are an inductance with the series resistance of
+Q = 15 at 1.4 GHz. The deck carries the same wire loads as the blocks and acl_top. rep is ended by 15 of the
+window's rppd units (3 strings of 5, the 5/3 unit of Rrep), lad by the window's 23 units, and nbias by two
+gates of the preamplifier tails' size. The replica takes its gate through its own rhigh resistor, so these
+ends do not reach the RF path. The bench runs the rf bench's 16-code search at 27 C and 1.20 V and a noiseless
+50 ohm port. tests/test_core_fixture.py follows the nets of the core bench and of the blocks' files and fails
+when any value differs, so a change of the match cannot leave the fixture behind.
+
+Te on the extracted core, core bench against the rf bench (`signoff run signoff/acl_core.toml -j 2` and
+`signoff sim signoff/arl_cold_load.toml rf --corner ...` on the same files):
+
+| Corner | Core bench | rf bench | Difference | Trim code |
+|---|---|---|---|---|
+| typ | 74.42 K | 74.16 K | +0.26 K | 8 |
+| slow_hot | 87.83 K | 87.67 K | +0.16 K | 5 |
+| slow_cold | 68.57 K | 68.41 K | +0.16 K | 5 |
+| fast_cold | 67.20 K | 66.91 K | +0.29 K | 9 |
+
+The difference is the window and the sequencer, which the core bench leaves out, and both benches pick the
+same code at every corner. The cold S11 at typ is -26.37 dB against -26.29 dB.
+
+## One RF path
+
+spice/acl_rf_path.spice holds acl_match, acl_core, Ls and its wire load, with a port at the far end of Ls
+(ls_return) that acl_top ties to vss. acl_top and the stability, noise_match and edges benches include it, so
+Ls has one value in the project. The model bench inlines the file and puts its current sense between
+ls_return and vss, and stops with an error if the port, the include or the single Ls is missing.
+tests/test_model_bench.py runs the model bench's netlist builder on the repository's own files.
+
+Every figure of rf, stability, noise_match and edges at typ (extracted core) was the same before and after
+the change, to its printed digits (Te 74.156 K, mu_min 1.0819, gamma_in_max 0.93826, abs(Gamma_opt - S11*)
+0.084362, edges -14.622% and 15.378%). The model bench's te_error_k (0.041 K) and every time constant were
+the same too. Two current figures were not: idd_error_pct went from 3.4785 to 3.4799 and
+fit_idd_residual_pct from 0.5741 to 0.5706.
+
+The cause is in the model bench and predates the change. With the comparator clock stopped, each of the
+window's output SR latches has a metastable DC solution, and an operating point reached through gmin
+stepping can land on it, with both latch nodes near 0.61 to 0.67 V and about 28.5 uA of crowbar current in
+each latch. Before the change one fit point (code 15 at 1.32 V) sat there, and after it, with only the order
+of the elements changed, two more did. A .nodeset on the latch nodes moved the metastable points to other fit
+points. This stays open: the bench should reach each operating point with the comparators clocked once, or
+check that hi and lo sit at a rail, and either changes the model's supply-current figures.
+
+## Rrep as twelve strings
+
+Rrep was 20 series groups of 12 units, so each link between groups carried the whole 608 uA, and 1 ohm of
+wiring a link would have moved both edges by about 5%. It is now 12 parallel strings of 20 units, whose inner
+links carry the ladder's 50.7 uA, with the string tops and the ladder top at one vdd point and rep at the
+strings' common junction. On the schematic the change is exact: the edges bench at typ printed the same
+figures before and after (edge_low -14.622%, edge_high 15.378%, rep_error -0.008%).
