@@ -69,6 +69,15 @@ model: seq extract
 flow:
 	signoff sim $(CONFIG) seq_flow --corner typ
 
+# Outside CI. The defects run in copies under build/defects, and the budget on the schematic at typ.
+.PHONY: defects budget
+defects:
+	sh scripts/defects.sh
+
+budget: seq
+	signoff sim $(CONFIG) budget --corner typ --schematic -j 1 --out build/sim/budget
+	cat build/sim/budget/spec/budget/typ/budget_table.txt
+
 # TESTS AND SIGN-OFF
 test:
 	python3 -m pytest -q tests

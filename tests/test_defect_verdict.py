@@ -13,8 +13,8 @@ import defect_verdict  # noqa: E402
 
 
 def run(log, expect, name="defect"):
-    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / log), "--name", name, "--expect", str(expect)],
-                          capture_output=True, text=True, timeout=30)
+    command = [sys.executable, str(SCRIPT), str(CASES / log), "--name", name, "--expect", str(expect)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=30)
 
 
 # KNOWN ANSWERS
