@@ -41,7 +41,7 @@ run_defect() {
       cd "$copy" &&
       patch -p1 --forward --batch < "tests/defects/$name.patch" &&
       TMPDIR=$copy/build/tmp make seq layout extract
-  } > "$log" 2>&1 || { echo "$name: the patched copy did not build, see $log" >&2; return 1; }
+  } > "$log" 2>&1 || { echo "$name: the patch did not apply or the copy did not build, see $log" >&2; return 1; }
 
   # signoff sim exits 1 on the missed self-test row that a defect must give, so its status is not used;
   # the verdict needs the figure line.
