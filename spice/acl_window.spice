@@ -356,9 +356,4 @@ XMlow_qb_n2 low_q_b low_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMlow_out_p lo low_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_out_n lo low_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* WIRE LOADS
-* Estimates from Metal3 (12 aF/um2, 31 aF/um an edge) and Metal2 (18 aF/um2, 35 aF/um an edge).
-Cwire_low_tap ladder_17 vss 5f  ; 60 um of Metal2, 0.5 um wide, to the lower preamplifier
-Cwire_high_tap lad vss 5f  ; 60 um of Metal2, 0.5 um wide, to the upper preamplifier
-
 .ends acl_window
