@@ -12,8 +12,9 @@ seq: $(SEQ_NETLIST)
 $(SEQ_NETLIST): rtl/acl_seq.sv rtl/acl_seq.tcl scripts/seq_netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/acl_seq.tcl
 
-# DRAWN CORE
-LAYOUT_GDS := build/layout/acl_core.gds
+# DRAWN CELLS
+DRAWN := acl_core acl_window
+LAYOUT_GDS := $(DRAWN:%=build/layout/%.gds)
 # The kit's PCell library writes and deletes fixed file names in TMPDIR at every KLayout start, and runs
 # that share a TMPDIR break each other, so every run gets a folder of its own under build/tmp.
 KLAYOUT = mkdir -p build/tmp && TMPDIR=$$(mktemp -d $$PWD/build/tmp/klayout.XXXXXX) \
@@ -21,28 +22,35 @@ KLAYOUT = mkdir -p build/tmp && TMPDIR=$$(mktemp -d $$PWD/build/tmp/klayout.XXXX
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/acl_core.py
-	$(KLAYOUT) -r layout/acl_core.py
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
 
-EXTRACTED := build/extracted/acl_core_merged.spice
-MAGIC_CONFIG := build/extract/acl_core.toml
+EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
 
 extract: $(EXTRACTED)
 
 # signoff extract hands back the configuration's own netlist once it names one, so Magic's netlist comes
 # from a copy of the configuration without its extracted key.
-$(MAGIC_CONFIG): signoff/acl_core.toml
+build/extract/%.toml: signoff/%.toml
 	mkdir -p $(dir $@)
-	grep -v '^extracted = ' signoff/acl_core.toml > $@
+	grep -v '^extracted = ' $< > $@
 
 # Magic writes one transistor a finger. The merge keeps its capacitors and gives each schematic transistor
 # one multiplied device, which simulates as fast as the schematic.
-$(EXTRACTED): $(LAYOUT_GDS) $(MAGIC_CONFIG) spice/acl_core.spice scripts/merge_fingers.py
-	signoff extract $(MAGIC_CONFIG) acl_core
-	python3 scripts/merge_fingers.py build/extracted/acl_core.spice spice/acl_core.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds build/extract/%.toml spice/%.spice scripts/merge_fingers.py
+	signoff extract build/extract/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
 
-layout-png: $(LAYOUT_GDS) layout/acl_core_png.py
-	$(KLAYOUT) -r layout/acl_core_png.py
+# pictures for the documents, each under about 150 kB
+PNG_SIZE_acl_core := 1400x700
+PNG_SIZE_acl_window := 1000x600
+
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/layout_png.py
+	export CELL=$* SIZE=$(PNG_SIZE_$*) && $(KLAYOUT) -r layout/layout_png.py
+
+.SECONDARY: $(DRAWN:%=build/extract/%.toml)
 
 # ONE BENCH AT ONE CORNER
 noise: seq extract

@@ -734,7 +734,7 @@ RAIL_REACH["vss"].append(x_ring[0])
 # Unit 1 of every string stands on the vdd bus, unit 20 reaches the rep bus. A string's links to the
 # buses are Metal2 over its own column, so they run over the dummies above and below it.
 Y_REP_BUS = (uy(LIVE_ROWS, UNIT["l"] + 1.5), uy(LIVE_ROWS, UNIT["l"] + 3.5))
-LINK = (0.1, 0.8)
+LINK = (0.02, UNIT["w"] - 0.02)                          # links and their vias span the whole terminal
 for column in STRING_COLUMNS:
     first = string_rows(column)
     for row_index in range(first, first + STRING_UNITS - 1):
@@ -762,16 +762,16 @@ for unit in range(1, LADDER_UNITS):
         jumper(LADDER_COLUMN, upper)
 first = unit_at(LADDER_COLUMN, LADDER_ROW[1])
 x_feed = ux(LADDER_COLUMN, -1.0)
-box("m1", x_feed - 0.3, first.south.y1, first.south.x1 + 0.2, first.south.y2)
-via("m1", "m2", x_feed - 0.3, first.south.y1, x_feed + 0.3, first.south.y2, count="ladder_vdd")
-vwire("m2", x_feed, Y_VDD_BUS[1] - 0.1, first.south.y2, 0.6)
+box("m1", x_feed - 0.7, first.south.y1, first.south.x1 + 0.2, first.south.y2)
+via("m1", "m2", x_feed - 0.7, first.south.y1, first.south.x2, first.south.y2, count="ladder_vdd")
+vwire("m2", x_feed, Y_VDD_BUS[1] - 0.1, first.south.y2, 1.4)
 
 unit_20, unit_21 = unit_at(LADDER_COLUMN, LADDER_ROW[20]), unit_at(LADDER_COLUMN, LADDER_ROW[21])
 x_jump = ux(LADDER_COLUMN, UNIT["w"] + 1.0)
 for bar in (unit_20.north, unit_21.south):
-    box("m1", bar.x2 - 0.2, bar.y1, x_jump + 0.3, bar.y2)
-    via("m1", "m2", x_jump - 0.3, bar.y1, x_jump + 0.3, bar.y2, count="ladder_jump")
-vwire("m2", x_jump, unit_21.south.y1, unit_20.north.y2, 0.6)
+    box("m1", bar.x2 - 0.2, bar.y1, x_jump + 0.7, bar.y2)
+    via("m1", "m2", bar.x1, bar.y1, x_jump + 0.7, bar.y2, count="ladder_jump")
+vwire("m2", x_jump, unit_21.south.y1, unit_20.north.y2, 1.4)
 
 # ladder_17 sense, west on Metal3 from the link between units 17 and 18
 unit_17 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP])

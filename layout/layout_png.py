@@ -2,8 +2,10 @@ import os
 
 import klayout.lay as lay
 
-GDS = os.environ.get("ACL_CORE_GDS", "build/layout/acl_core.gds")
-PNG = os.environ.get("ACL_CORE_PNG", "doc/acl_core_layout.png")
+CELL = os.environ["CELL"]
+GDS = os.environ.get("GDS", "build/layout/%s.gds" % CELL)
+PNG = os.environ.get("PNG", "doc/%s_layout.png" % CELL)
+WIDTH, HEIGHT = (int(value) for value in os.environ.get("SIZE", "1400x700").split("x"))
 LAYER_PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -15,4 +17,4 @@ view.max_hier()
 view.zoom_fit()
 
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 1400, 700)
+view.save_image(PNG, WIDTH, HEIGHT)
