@@ -13,7 +13,7 @@ AMP_CASCODE = dict(w=8.0, l=0.3, ng=2)
 LOAD = dict(w=2.0, l=30.0)
 HOLD = dict(w=14.0, l=14.0)
 AMP_TAIL = dict(w=36.0, l=2.0, ng=36, rows=2)
-CMP_TAIL = dict(w=2.0, l=0.13, ng=1)
+CMP_TAIL = dict(w=2.0, l=0.13, ng=2)                    # two fingers, so its drain sits on the axis
 CMP_PAIR = dict(w=8.0, l=0.5, ng=2)
 LATCH = dict(w=4.0, l=0.5, ng=1)                        # latch nMOS and pMOS
 PRECHARGE = dict(w=1.0, l=0.13, ng=1)
@@ -374,6 +374,10 @@ def mim_top_tap(cap, x, y_island, island=2.2):
 
 
 # SMALL DEVICES
+def mos_width(size):
+    return size["ng"] * (size["l"] + 0.38) + 0.3
+
+
 def extend(bar, x):
     """Metal2 from a bar out to x, at the bar's height; returns the reach point."""
     box("m2", min(x - 0.15, bar.x1), bar.y1, max(x + 0.15, bar.x2), bar.y2)
@@ -420,8 +424,8 @@ def row(kind, placements, y, channel, start):
 # One rppd array of 13 live columns and 23 live rows in a ring of dummies. The ladder is the centre
 # column, with the string columns in mirrored pairs on either side. A string column holds its 20
 # units on rows 1 to 20 or 2 to 21, and the two columns of a mirrored pair take one of each, so the
-# strings' centroid is the array centre, like the ladder's. The ladder's units 1 to 17 fill rows 3 to
-# 19 and units 18 to 23 fill rows 20 to 22 and 0 to 2, so the centroids of both taps are also the
+# strings' centroid is the array centre, like the ladder's. The ladder's units 1 to 17 fill rows 19 to
+# 3 and units 18 to 23 fill rows 22 to 20 and 0 to 2, so the centroids of both taps are also the
 # array centre, and a linear gradient in x or y leaves the ratio of Rrep to either tap unchanged.
 PITCH_X, PITCH_Y = 3.0, 2.8
 GAP_LADDER = 2.0                                        # poly gap on both sides of the ladder column
@@ -449,8 +453,8 @@ def string_rows(column):
 # ladder unit of each row, counted from vdd
 LADDER_ROW = {}
 for unit in range(1, LOWER_TAP + 1):
-    LADDER_ROW[unit] = 2 + unit
-for unit, ladder_row in zip(range(LOWER_TAP + 1, LADDER_UNITS + 1), (20, 21, 22, 0, 1, 2)):
+    LADDER_ROW[unit] = 20 - unit
+for unit, ladder_row in zip(range(LOWER_TAP + 1, LADDER_UNITS + 1), (22, 21, 20, 0, 1, 2)):
     LADDER_ROW[unit] = ladder_row
 
 X_ARRAY, Y_ARRAY = 0.0, 0.0                              # set once the rails are placed
@@ -497,6 +501,7 @@ def short_dummy(column, row_index):
 # comparator on X_CMP, with the spines between them. Each comparator half is drawn once and then
 # mirrored about X_CMP, so the set and reset sides are the same drawing.
 X_AMP = 24.0
+X_TAIL_DROP = 2.905                                     # the comparator pair's source drops, off its axis
 X_SPINES = 48.0
 SPINE_NETS = ["nbias", "tail", "inner_plus", "inner_minus", "amp_plus", "amp_minus", "vss", "vdd", "clk",
               "drain_plus", "drain_minus", "set_b", "reset_b", "set", "reset", "q", "q_b", "out"]
@@ -542,12 +547,22 @@ def draw_edge(rails, tap_inputs):
         tie_row("ptap1", x - 0.5, x + tail_width + 1.8, y, channel, "vss", x + tail_width + 1.3)
 
     amp_tail(y1, channel_1)
-    device("nmos", CMP_TAIL, x_cmp - 0.405, y1, channel_1, "clk", "c_tail", "vss", tie=True)
+    # The tail's gate reaches the clk track on the axis, and its drain joins the pair's source drops
+    # sideways on Metal2, so the clock and the tail node are both symmetric about the axis.
+    tail_wf = CMP_TAIL["w"] / CMP_TAIL["ng"]
+    tail = Mos("nmos", tail_wf, CMP_TAIL["l"], CMP_TAIL["ng"], x_cmp - 0.15 - (CMP_TAIL["l"] + 0.38), y1)
+    drop(channel_1, "clk", tail.gate(0, CMP_TAIL["ng"] - 1), x_cmp)
+    bar = tail.drain([1], yc=tail_wf / 2)
+    box("m2", x_cmp - X_TAIL_DROP - 0.15, bar.y1, x_cmp + X_TAIL_DROP + 0.15, bar.y2)
+    for x in (x_cmp - X_TAIL_DROP, x_cmp + X_TAIL_DROP):
+        via_point("m2", "m3", x, bar.yc)
+    bar = tail.source([0, 2])
+    box("m2", bar.x1, y1 - 1.76, bar.x2, bar.y1 + 0.1)
     for index, half in enumerate(comparator_halves()):
         with frame(mirror_about(x_cmp) if index else db.DCplxTrans()):
-            x = x_cmp - 0.405 - 2.6 - 2.06 - 0.6
+            x = x_cmp - X_TAIL_DROP - 0.7 - mos_width(CMP_PAIR)
             device("nmos", CMP_PAIR, x, y1, channel_1, half["amp"], half["drain"], "c_tail")
-            x -= 2.6 + 1.18 + 0.6
+            x -= 2.6 + mos_width(LATCH) + 0.6
             device("nmos", LATCH, x, y1, channel_1, half["latch_in"], half["latch_out"], half["drain"])
     tie_row("ptap1", x_cmp - 12.2, x_cmp + 11.0, y1, channel_1, "vss", x_cmp - 11.6)
 
@@ -601,6 +616,9 @@ def draw_edge(rails, tap_inputs):
     for net, x_in in tap_inputs:
         channel_3.touch(net, x_in)
 
+    # in_minus runs on to the far A group, so the two input tracks are the same length
+    channel_3.touch("in_minus", pair.gx(pair.finger_x((groups[-1][0] + groups[-1][1]) // 2)))
+
     for index, half in enumerate(comparator_halves()):
         with frame(mirror_about(x_cmp) if index else db.DCplxTrans()):
             placements = [(NOR[0:1] + (0.13, 1), half["nor_other"], half["nor_out"], "vss", True),
@@ -614,8 +632,8 @@ def draw_edge(rails, tap_inputs):
 
     # ROW 4: CASCODES AND THE LATCH'S PMOS
     y4 = channel_3.top + 2.8
-    channel_4 = Channel(y4 + 4.0 + 1.2, ["vdd", "inner_plus", "inner_minus", "amp_plus", "amp_minus", "set",
-                                         "reset", "q", "q_b", "q_top", "qb_top", "set_b", "reset_b", "out", "vss"])
+    channel_4 = Channel(y4 + 4.0 + 1.2, ["inner_plus", "inner_minus", "amp_plus", "amp_minus", "set", "reset",
+                                         "q", "q_b", "q_top", "qb_top", "set_b", "reset_b", "out", "vss", "vdd"])
     for index, (drain, source) in enumerate((("amp_plus", "inner_plus"), ("amp_minus", "inner_minus"))):
         with frame(mirror_about(X_AMP) if index else db.DCplxTrans()):
             device("nmos", AMP_CASCODE, X_AMP - 5.0, y4, channel_4, "vdd", drain, source)
@@ -634,9 +652,10 @@ def draw_edge(rails, tap_inputs):
     tie_row("ntap1", well_x[0] + 0.5, well_x[1] - 0.5, y4, channel_4, "vdd", x_cmp)
     box("nwell", well_x[0], y4 - 2.9, well_x[1], y4 + 1.6)
 
-    # ROW 5: LOADS SIDE BY SIDE, HOLD CAPACITORS ABOVE
+    # ROW 5: LOADS SIDE BY SIDE ON THE AXIS, A HOLD CAPACITOR BESIDE EACH
+    # The capacitors' Metal5 plates are vdd and lie over the top track of the channel below them.
     y5 = channel_4.top + 2.6
-    channel_5 = Channel(y5 + LOAD["l"] + 1.2, ["amp_plus", "amp_minus", "empty1", "empty2", "vdd"])
+    channel_5 = Channel(y5 + LOAD["l"] + 1.2, ["vdd"])
     for index, net in enumerate(("amp_plus", "amp_minus")):
         with frame(mirror_about(X_AMP) if index else db.DCplxTrans()):
             body = Resistor("rhigh", LOAD["w"], LOAD["l"], X_AMP - 3.0, y5)
@@ -644,19 +663,19 @@ def draw_edge(rails, tap_inputs):
             drop(channel_5, "vdd", bar, bar.xc)
             bar = terminal_m2(body.south)
             drop(channel_4, net, bar, bar.xc)
-    y_vdd = channel_5.y("vdd")
+    y_vdd = channel_4.y("vdd")
     y_caps = y_vdd + 0.3
     for index, net in enumerate(("amp_plus", "amp_minus")):
         with frame(mirror_about(X_AMP) if index else db.DCplxTrans()):
-            x = X_AMP - 0.8 - HOLD["w"]
+            x = X_AMP - 4.5 - HOLD["w"]
             cap = mim(HOLD["w"], HOLD["l"], x, y_caps)
             via("m4", "m5", x, y_vdd - 0.3, x + HOLD["w"], y_vdd + 0.8)
-            channel_5.touch("vdd", x)
-            channel_5.touch("vdd", x + HOLD["w"])
+            channel_4.touch("vdd", x)
+            channel_4.touch("vdd", x + HOLD["w"])
             x_tap = x + HOLD["w"] / 2
-            mim_top_tap(cap, x_tap, channel_5.y(net))
-            via("m4", "m5", x_tap - 0.5, channel_5.y(net) - 0.25, x_tap + 0.5, channel_5.y(net) + 0.25)
-            channel_5.touch(net, x_tap)
+            mim_top_tap(cap, x_tap, channel_4.y(net))
+            via("m4", "m5", x_tap - 0.5, channel_4.y(net) - 0.25, x_tap + 0.5, channel_4.y(net) + 0.25)
+            channel_4.touch(net, x_tap)
 
     # SPINES
     channels = [channel_1, channel_2, channel_3, channel_4, channel_5]
@@ -672,8 +691,11 @@ def draw_edge(rails, tap_inputs):
 
     for channel in channels:
         channel.draw()
+    for net in ("in_plus", "in_minus"):
+        reach = channel_3.reach[net]
+        print("input track %s: %.1f um on Metal4" % (net, max(reach) - min(reach)))
     out = (max(to_local(x, 0)[0] for x in channel_3.reach["out"]), channel_3.y("out"))
-    top_y = y_caps + HOLD["l"] + 0.6
+    top_y = channel_5.top
     return to_global(*out), to_global(0, channel_3.y("in_plus"))[1], to_global(0, channel_3.y("in_minus"))[1], \
         to_global(x_cmp + 17.0, top_y)
 
@@ -689,7 +711,7 @@ for net, width in RAILS:
 Y_RAILS_TOP = y
 RAIL_REACH = {net: [] for net, _ in RAILS}
 
-Y_VDD_BUS = (Y_RAILS_TOP + 1.0, Y_RAILS_TOP + 3.0)
+Y_VDD_BUS = (Y_RAILS_TOP + 2.5, Y_RAILS_TOP + 4.5)             # its height sets the input paths equal
 Y_ARRAY = Y_VDD_BUS[1] + 1.0 + 0.9 + PITCH_Y          # row 0; the ring row and its rail sit below
 X_ARRAY = 0.0
 dummies = draw_array(X_ARRAY, Y_ARRAY)
@@ -752,40 +774,51 @@ via("m2", "m3", bus_x[0], Y_VDD_BUS[0], bus_x[1], Y_VDD_BUS[1])
 via("m2", "m3", bus_x[0], Y_REP_BUS[0], bus_x[1], Y_REP_BUS[1])
 
 # LADDER
-# The feed from the vdd bus runs up the west gap to unit 1, the jump from unit 20 to unit 21 up the
-# east gap, both on Metal2. The taps are sensed at the units' own terminals, away from the port's via.
+# Units 1 to 17 run down rows 19 to 3, so both taps sit on the rows 2 and 3 terminals, at one height. The
+# feed from the vdd bus runs up the west gap to unit 1 on Metal2, jump 1 (ladder_17 to unit 18) up the
+# east gap on Metal2, and jump 2 (unit 20 to unit 21) down the west gap on Metal3. The taps are sensed at
+# the units' own terminals, clear of the vias that carry the ladder current.
 for unit in range(1, LADDER_UNITS):
-    upper, lower = LADDER_ROW[unit], LADDER_ROW[unit + 1]
-    if upper == lower + 1:
-        jumper(LADDER_COLUMN, lower)
-    elif lower == upper + 1:
-        jumper(LADDER_COLUMN, upper)
+    here, there = LADDER_ROW[unit], LADDER_ROW[unit + 1]
+    if here == there + 1:
+        jumper(LADDER_COLUMN, there)
+    elif there == here + 1:
+        jumper(LADDER_COLUMN, here)
 first = unit_at(LADDER_COLUMN, LADDER_ROW[1])
 x_feed = ux(LADDER_COLUMN, -1.0)
-box("m1", x_feed - 0.7, first.south.y1, first.south.x1 + 0.2, first.south.y2)
-via("m1", "m2", x_feed - 0.7, first.south.y1, first.south.x2, first.south.y2, count="ladder_vdd")
-vwire("m2", x_feed, Y_VDD_BUS[1] - 0.1, first.south.y2, 1.4)
+box("m1", x_feed - 0.7, first.north.y1, first.north.x1 + 0.2, first.north.y2)
+via("m1", "m2", x_feed - 0.7, first.north.y1, first.north.x2, first.north.y2, count="ladder_vdd")
+vwire("m2", x_feed, Y_VDD_BUS[1] - 0.1, first.north.y2, 1.4)
+
+unit_17 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP])
+unit_18 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP + 1])
+x_jump = ux(LADDER_COLUMN, UNIT["w"] + 1.0)
+for bar in (unit_17.south, unit_18.north):
+    box("m1", bar.x2 - 0.2, bar.y1, x_jump + 0.7, bar.y2)
+    via("m1", "m2", bar.x1 + 1.2, bar.y1, x_jump + 0.7, bar.y2, count="ladder_jump_1")
+vwire("m2", x_jump, unit_17.south.y1, unit_18.north.y2, 1.4)
 
 unit_20, unit_21 = unit_at(LADDER_COLUMN, LADDER_ROW[20]), unit_at(LADDER_COLUMN, LADDER_ROW[21])
-x_jump = ux(LADDER_COLUMN, UNIT["w"] + 1.0)
-for bar in (unit_20.north, unit_21.south):
-    box("m1", bar.x2 - 0.2, bar.y1, x_jump + 0.7, bar.y2)
-    via("m1", "m2", bar.x1, bar.y1, x_jump + 0.7, bar.y2, count="ladder_jump")
-vwire("m2", x_jump, unit_21.south.y1, unit_20.north.y2, 1.4)
+bar = unit_20.south
+box("m1", x_feed - 0.7, bar.y1, bar.x1 + 0.2, bar.y2)
+via("m1", "m3", x_feed - 0.7, bar.y1, bar.x2, bar.y2, count="ladder_jump_2")
+bar = unit_21.south
+via("m1", "m3", bar.x1, bar.y1, bar.x2, bar.y2, count="ladder_jump_2")
+box("m3", x_feed - 0.7, bar.y1, bar.x1 + 0.2, bar.y2)
+vwire("m3", x_feed, unit_21.south.y1, unit_20.south.y2, 1.4)
 
-# ladder_17 sense, west on Metal3 from the link between units 17 and 18
-unit_17 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP])
-y_low_tap = (unit_17.north.y2 + unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP] + 1).south.y1) / 2
-via("m1", "m3", ux(LADDER_COLUMN, 0.1), y_low_tap - 0.2, ux(LADDER_COLUMN, 0.6), y_low_tap + 0.2)
-LOW_TAP_LINE = (y_low_tap, ux(LADDER_COLUMN, 0.6))
+# ladder_17: sense west on Metal4 from the west end of unit 17's south terminal
+bar = unit_17.south
+via("m1", "m4", bar.x1 + 0.08, bar.y1, bar.x1 + 0.6, bar.y2)
+LOW_TAP_LINE = ("m4", bar.yc, bar.x1 + 0.6, 0.4)
 
 # lad: sense east on Metal3 from the terminal's east end, port south on Metal4 from its middle
 lad_bar = unit_at(LADDER_COLUMN, LADDER_ROW[LADDER_UNITS]).north
-via("m1", "m3", lad_bar.x2 - 0.6, lad_bar.y1, lad_bar.x2 - 0.1, lad_bar.y2)
-HIGH_TAP_LINE = (lad_bar.yc, lad_bar.x2 - 0.6)
-x_lad = ux(LADDER_COLUMN, 0.7)
-via("m1", "m4", x_lad - 0.3, lad_bar.y1, x_lad + 0.3, lad_bar.y2)
-vwire("m4", x_lad, Y_RAILS_TOP + 0.2, lad_bar.y2, 0.6)
+via("m1", "m3", lad_bar.x2 - 0.5, lad_bar.y1, lad_bar.x2, lad_bar.y2)
+HIGH_TAP_LINE = ("m3", lad_bar.yc, lad_bar.x2 - 0.5, 0.5)
+x_lad = ux(LADDER_COLUMN, 0.95)
+via("m1", "m4", x_lad - 0.25, lad_bar.y1, x_lad + 0.25, lad_bar.y2)
+vwire("m4", x_lad, Y_RAILS_TOP + 0.2, lad_bar.y2, 0.5)
 via("m4", "m5", x_lad - 0.3, Y_RAILS_TOP + 0.2, x_lad + 0.3, Y_RAILS_TOP + 0.8)
 vwire("m5", x_lad, -1.0, Y_RAILS_TOP + 0.8, 0.6)
 label("lad", "m5", x_lad, -0.7)
@@ -819,20 +852,23 @@ for name, origin, mirror, output in (("upper", X_EAST, False, "hi"), ("lower", X
                            corner=corner)
 
 
-def riser(line_y, line_x, point, width=0.5):
-    """Metal3 from the array to a riser, then Metal5 up or down to the input's track."""
+def riser(name, line, point):
+    """A sense line from the array to a riser, then Metal5 up or down to the input's track."""
+    layer, line_y, line_x, width = line
     x, y_track = point
-    hwire("m3", min(line_x, x), max(line_x, x), line_y, width)
-    via("m3", "m5", x - 0.3, line_y - 0.3, x + 0.3, line_y + 0.3)
+    print("input %s: %.1f um on %s and %.1f um on Metal5" % (name, abs(line_x - x), layer, abs(line_y - y_track)))
+    hwire(layer, min(line_x, x), max(line_x, x), line_y, width)
+    via(layer, "m5", x - 0.3, line_y - 0.3, x + 0.3, line_y + 0.3)
     vwire("m5", x, min(line_y, y_track) - 0.3, max(line_y, y_track) + 0.3, 0.6)
     via("m4", "m5", x - 0.3, y_track - 0.25, x + 0.3, y_track + 0.25)
 
 
 # upper: in_plus is lad, in_minus is rep; lower: in_plus is rep, in_minus is ladder_17
-riser(HIGH_TAP_LINE[0], HIGH_TAP_LINE[1], edges["upper"]["plus"])
-riser(y_rep_sense, X_CENTRE, edges["upper"]["minus"])
-riser(y_rep_sense, X_CENTRE, edges["lower"]["plus"])
-riser(LOW_TAP_LINE[0], LOW_TAP_LINE[1], edges["lower"]["minus"])
+REP_LINE = ("m3", y_rep_sense, X_CENTRE, 0.5)
+riser("upper lad", HIGH_TAP_LINE, edges["upper"]["plus"])
+riser("upper rep", REP_LINE, edges["upper"]["minus"])
+riser("lower rep", REP_LINE, edges["lower"]["plus"])
+riser("lower ladder_17", LOW_TAP_LINE, edges["lower"]["minus"])
 
 # RAILS AND PINS
 for net, width in RAILS:
