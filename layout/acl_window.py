@@ -790,22 +790,36 @@ box("m1", x_feed - 0.7, first.north.y1, first.north.x1 + 0.2, first.north.y2)
 via("m1", "m2", x_feed - 0.7, first.north.y1, first.north.x2, first.north.y2, count="ladder_vdd")
 vwire("m2", x_feed, Y_VDD_BUS[1] - 0.1, first.north.y2, 1.4)
 
+# Jump 1 is Metal2 and Metal3 together, and lands on a pad in the gap that takes a 3 x 3 Via1 array.
+# Its Metal3 starts above the lad sense line, which crosses the gap on Metal3 just below unit 17.
 unit_17 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP])
 unit_18 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP + 1])
 x_jump = ux(LADDER_COLUMN, UNIT["w"] + 1.0)
-for bar in (unit_17.south, unit_18.north):
+pads = []
+for bar, below, above in ((unit_17.south, 0.4, 1.2), (unit_18.north, 1.2, 0.0)):
     box("m1", bar.x2 - 0.2, bar.y1, x_jump + 0.7, bar.y2)
-    via("m1", "m2", bar.x1 + 1.2, bar.y1, x_jump + 0.7, bar.y2, count="ladder_jump_1")
-vwire("m2", x_jump, unit_17.south.y1, unit_18.north.y2, 1.4)
+    pad = (bar.y1 - below, bar.y2 + above)
+    via("m1", "m2", x_jump - 0.7, pad[0], x_jump + 0.7, pad[1], count="ladder_jump_1")
+    via("m1", "m2", bar.x1 + 1.0, bar.y1, x_jump - 0.7, bar.y2, count="ladder_jump_1")
+    pads.append(pad)
+vwire("m2", x_jump, pads[0][0], pads[1][1], 1.4)
+via("m2", "m3", x_jump - 0.7, pads[0][1] - 0.5, x_jump + 0.7, pads[1][0] + 0.5)
 
+# Jump 2 is Metal3, 2.6 um wide, over the west gap and the edge of column 5, where nothing else runs
+# on Metal3. Its lower end lands on a pad in the east gap, below jump 1, because the feed holds the
+# west gap's Metal2.
 unit_20, unit_21 = unit_at(LADDER_COLUMN, LADDER_ROW[20]), unit_at(LADDER_COLUMN, LADDER_ROW[21])
+x_jump_2 = ux(LADDER_COLUMN, -1.5)
 bar = unit_20.south
 box("m1", x_feed - 0.7, bar.y1, bar.x1 + 0.2, bar.y2)
 via("m1", "m3", x_feed - 0.7, bar.y1, bar.x2, bar.y2, count="ladder_jump_2")
 bar = unit_21.south
+pad = (bar.y1, bar.y1 + 1.4)
+box("m1", bar.x2 - 0.2, bar.y1, x_jump + 0.7, bar.y2)
 via("m1", "m3", bar.x1, bar.y1, bar.x2, bar.y2, count="ladder_jump_2")
-box("m3", x_feed - 0.7, bar.y1, bar.x1 + 0.2, bar.y2)
-vwire("m3", x_feed, unit_21.south.y1, unit_20.south.y2, 1.4)
+via("m1", "m3", x_jump - 0.7, pad[0], x_jump + 0.7, pad[1], count="ladder_jump_2")
+box("m3", x_jump_2, pad[0], x_jump + 0.7, pad[1])
+vwire("m3", x_jump_2, pad[0], unit_20.south.y2, 2.6)
 
 # ladder_17: sense west on Metal4 from the west end of unit 17's south terminal
 bar = unit_17.south
