@@ -7,7 +7,7 @@ OUTPUT = os.environ.get("ACL_WINDOW_GDS", "build/layout/acl_window.gds")
 
 # DEVICE SIZES
 UNIT = dict(w=2.0, l=1.65)                              # rppd unit of Rrep and the ladder
-STRINGS, STRING_UNITS, LADDER_UNITS, LOWER_TAP = 12, 20, 23, 17
+STRING_UNITS, LADDER_UNITS, LOWER_TAP = 20, 23, 17         # twelve strings, one a string column
 PAIR = dict(w=32.0, l=1.0, ng=8)                        # four fingers of each side for every letter of ABBA
 AMP_CASCODE = dict(w=8.0, l=0.3, ng=2)
 LOAD = dict(w=2.0, l=30.0)
@@ -435,12 +435,9 @@ STRING_COLUMNS = [c for c in range(LIVE_COLUMNS) if c != LADDER_COLUMN]
 
 
 def column_x(column):
-    x = (column + 1) * PITCH_X
-    if column > LADDER_COLUMN - 1:
-        x += GAP_LADDER - (PITCH_X - UNIT["w"])
-    if column > LADDER_COLUMN:
-        x += GAP_LADDER - (PITCH_X - UNIT["w"])
-    return x
+    """x of a column's units; ring column -1 is at 0, and the ladder column has the wider gaps."""
+    wider = GAP_LADDER - (PITCH_X - UNIT["w"])
+    return (column + 1) * PITCH_X + wider * ((column >= LADDER_COLUMN) + (column > LADDER_COLUMN))
 
 
 def string_rows(column):
@@ -450,14 +447,12 @@ def string_rows(column):
     return 1 if low == (column < LADDER_COLUMN) else 2
 
 
-# ladder unit of each row, counted from vdd
+# row of each ladder unit, counted from vdd
 LADDER_ROW = {}
 for unit in range(1, LOWER_TAP + 1):
     LADDER_ROW[unit] = 20 - unit
 for unit, ladder_row in zip(range(LOWER_TAP + 1, LADDER_UNITS + 1), (22, 21, 20, 0, 1, 2)):
     LADDER_ROW[unit] = ladder_row
-
-X_ARRAY, Y_ARRAY = 0.0, 0.0                              # set once the rails are placed
 
 units = {}
 
@@ -481,7 +476,7 @@ def draw_array(x0, y0):
     return dummies
 
 
-def jumper(column, row_index, count=None):
+def jumper(column, row_index):
     """Metal1 from the north terminal of a unit to the south terminal of the unit above."""
     below, above = unit_at(column, row_index), unit_at(column, row_index + 1)
     box("m1", below.north.x1, below.north.y1, below.north.x2, above.south.y2)
@@ -529,7 +524,7 @@ def spine_positions():
 
 
 def draw_edge(rails, tap_inputs):
-    """One preamplifier and comparator in the current frame; returns the channels and the output point."""
+    """One preamplifier and comparator in the current frame; returns the output point and the input tracks' y."""
     positions, x_band_end = spine_positions()
     x_cmp = x_band_end + 17.0
 
@@ -695,9 +690,7 @@ def draw_edge(rails, tap_inputs):
         reach = channel_3.reach[net]
         print("input track %s: %.1f um on Metal4" % (net, max(reach) - min(reach)))
     out = (max(to_local(x, 0)[0] for x in channel_3.reach["out"]), channel_3.y("out"))
-    top_y = channel_5.top
-    return to_global(*out), to_global(0, channel_3.y("in_plus"))[1], to_global(0, channel_3.y("in_minus"))[1], \
-        to_global(x_cmp + 17.0, top_y)
+    return to_global(*out), to_global(0, channel_3.y("in_plus"))[1], to_global(0, channel_3.y("in_minus"))[1]
 
 
 # FLOORPLAN
@@ -715,8 +708,6 @@ Y_VDD_BUS = (Y_RAILS_TOP + 2.5, Y_RAILS_TOP + 4.5)             # its height sets
 Y_ARRAY = Y_VDD_BUS[1] + 1.0 + 0.9 + PITCH_Y          # row 0; the ring row and its rail sit below
 X_ARRAY = 0.0
 dummies = draw_array(X_ARRAY, Y_ARRAY)
-ring = [(c, r) for c in range(-1, LIVE_COLUMNS + 1) for r in (-1, LIVE_ROWS)] + \
-       [(c, r) for c in (-1, LIVE_COLUMNS) for r in range(0, LIVE_ROWS)]
 
 
 def ux(column, offset=0.0):
@@ -859,11 +850,9 @@ edges = {}
 for name, origin, mirror, output in (("upper", X_EAST, False, "hi"), ("lower", X_WEST, True, "lo")):
     trans = shift(origin, Y_EDGE) * (mirror_about(0) if mirror else db.DCplxTrans())
     with frame(trans):
-        local_rails = dict(rails)
-        out, y_plus, y_minus, corner = draw_edge(local_rails, [("in_plus", IN_PLUS), ("in_minus", IN_MINUS)])
+        out, y_plus, y_minus = draw_edge(rails, [("in_plus", IN_PLUS), ("in_minus", IN_MINUS)])
         label(output, "m4", *to_local(*out))
-        edges[name] = dict(plus=(to_global(IN_PLUS, 0)[0], y_plus), minus=(to_global(IN_MINUS, 0)[0], y_minus),
-                           corner=corner)
+        edges[name] = dict(plus=(to_global(IN_PLUS, 0)[0], y_plus), minus=(to_global(IN_MINUS, 0)[0], y_minus))
 
 
 def riser(name, line, point):
