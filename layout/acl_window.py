@@ -279,19 +279,22 @@ class Bar:
 # CHANNELS AND SPINES
 # Every net that leaves a device row runs on its own Metal4 track in the channel above the row, and
 # tracks of one net in different channels meet on a Metal5 spine. A channel keeps its tracks and its
-# reach in global coordinates, so the mirrored halves of a comparator share its tracks.
+# reach in global coordinates, so the mirrored halves of a comparator share its tracks. A pair of nets
+# given as a tuple shares one track y, each on its own side of the comparator's axis.
 class Channel:
     def __init__(self, y, nets, pitch=1.0, width=0.5):
         self.tracks = {}
         self.width = {}
         cursor = to_global(0, y)[1]
-        for net in nets:
-            track_width = 1.6 if net in ("vss", "vdd") else width
-            self.tracks[net] = cursor + track_width / 2
-            self.width[net] = track_width
+        for entry in nets:
+            names = entry if isinstance(entry, tuple) else (entry,)
+            track_width = 1.6 if entry in ("vss", "vdd") else width
+            for net in names:
+                self.tracks[net] = cursor + track_width / 2
+                self.width[net] = track_width
             cursor += track_width + (pitch - width)
         self.top = to_local(0, cursor)[1]
-        self.reach = {net: [] for net in nets}
+        self.reach = {net: [] for net in self.tracks}
 
     def y(self, net):
         return to_local(0, self.tracks[net])[1]
@@ -384,8 +387,10 @@ def extend(bar, x):
     return Bar(x - 0.15, bar.y1, x + 0.15, bar.y2)
 
 
-def device(kind, size, x, y, channel, gate, drain, source, tie=False):
-    """A device with its drops: gate west, drain in the middle, source east unless tied to the row's tap."""
+def device(kind, size, x, y, channel, gate, drain, source, tie=False, drop_source=True):
+    """A device with its drops: gate west, drain in the middle, source east unless tied to the row's tap.
+
+    Without drop_source the source bar only reaches east to the drop's place, for the caller to join."""
     w, l, ng = size if isinstance(size, tuple) else (size["w"], size["l"], size["ng"])
     mos = Mos(kind, w / ng, l, ng, x, y)
     bar = mos.gate(0, ng - 1)
@@ -398,15 +403,18 @@ def device(kind, size, x, y, channel, gate, drain, source, tie=False):
     if tie:
         # the source bar reaches down to the Metal2 of the row's tap
         box("m2", bar.x1, y - 1.76, bar.x2, bar.y1 + 0.1)
-    else:
+    elif drop_source:
         drop(channel, source, extend(bar, x + mos.width + 0.7), x + mos.width + 0.7)
+    else:
+        mos.source_bar = extend(bar, x + mos.width + 0.7)
     return mos
 
 
-def tie_row(kind, x1, x2, y, channel, net, x_drop):
-    """The row's tap under the devices, and one drop from it to its track."""
+def tie_row(kind, x1, x2, y, channel, net, *drops):
+    """The row's tap under the devices, and its drops to the track."""
     strip = tap(kind, x1, y - (2.3 if kind == "ptap1" else 2.5), x2)
-    drop(channel, net, Bar(x_drop - 0.2, strip.y1, x_drop + 0.2, strip.y2), x_drop)
+    for x_drop in drops:
+        drop(channel, net, Bar(x_drop - 0.2, strip.y1, x_drop + 0.2, strip.y2), x_drop)
 
 
 def row(kind, placements, y, channel, start):
@@ -493,13 +501,17 @@ def short_dummy(column, row_index):
 
 # EDGE: PREAMPLIFIER AND COMPARATOR
 # Local x = 0 is the side that faces the array. The preamplifier stands on its axis X_AMP and the
-# comparator on X_CMP, with the spines between them. Each comparator half is drawn once and then
-# mirrored about X_CMP, so the set and reset sides are the same drawing.
+# comparator on x_cmp, with the shared spines between them. Each comparator half is drawn once and then
+# mirrored about x_cmp, so the set and reset sides are the same drawing, and so are their tracks and
+# spines: a mirrored pair of nets shares one track y, or stands on tracks in mirror order about clk, and
+# its spines stand at mirrored places beside the comparator.
 X_AMP = 24.0
 X_TAIL_DROP = 2.905                                     # the comparator pair's source drops, off its axis
 X_SPINES = 48.0
-SPINE_NETS = ["nbias", "tail", "inner_plus", "inner_minus", "amp_plus", "amp_minus", "vss", "vdd", "clk",
-              "drain_plus", "drain_minus", "set_b", "reset_b", "set", "reset", "q", "q_b", "out"]
+SPINE_NETS = ["nbias", "tail", "inner_plus", "inner_minus", "amp_plus", "amp_minus", "vss", "vdd", "clk"]
+COMPARATOR_SPINES = [("drain_plus", "drain_minus"), ("set_b", "reset_b"), ("set", "reset"), ("q_b", "q"),
+                     ("out", None)]
+X_COMPARATOR_SPINES = 15.0                             # from the comparator's axis, clear of its widest row
 RAIL_NETS = ("vdd", "vss", "nbias", "clk")
 
 
@@ -513,6 +525,7 @@ def comparator_halves():
 
 
 def spine_positions():
+    """Spines of the shared band, then those of the comparator on either side of its axis."""
     positions = {}
     x = X_SPINES
     for net in SPINE_NETS:
@@ -520,18 +533,25 @@ def spine_positions():
         x += width / 2
         positions[net] = (x, width)
         x += width / 2 + 0.6
-    return positions, x
+    x_cmp = x + X_COMPARATOR_SPINES + 1.1 * len(COMPARATOR_SPINES)
+    for index, nets in enumerate(COMPARATOR_SPINES):
+        offset = X_COMPARATOR_SPINES + 1.1 * index
+        for net, x_spine in zip(nets, (x_cmp - offset, x_cmp + offset)):
+            if net:
+                positions[net] = (x_spine, 0.5)
+    return positions, x_cmp
 
 
 def draw_edge(rails, tap_inputs):
     """One preamplifier and comparator in the current frame; returns the output point and the input tracks' y."""
-    positions, x_band_end = spine_positions()
-    x_cmp = x_band_end + 17.0
+    positions, x_cmp = spine_positions()
 
     # ROW 1: PREAMPLIFIER TAIL, FIRST HALF, AND THE STRONGARM'S NMOS
     y1 = 3.0
-    channel_1 = Channel(y1 + 4.0 + 1.2, ["nbias", "tail", "clk", "c_tail", "drain_plus", "drain_minus", "set_b",
-                                         "reset_b", "amp_plus", "amp_minus", "vss"])
+    # vss and vdd run between the comparator's inputs and its latch, and along the whole comparator.
+    # clk is the lowest comparator track, so no clock drop crosses a latch track.
+    channel_1 = Channel(y1 + 4.0 + 1.2, ["nbias", "tail", "clk", ("drain_plus", "drain_minus"), "vss", "set_b",
+                                         "reset_b", "vdd", "amp_plus", "amp_minus"])
     tail_ng = AMP_TAIL["ng"] // AMP_TAIL["rows"]
     tail_size = (AMP_TAIL["w"] / AMP_TAIL["rows"], AMP_TAIL["l"], tail_ng)
     tail_width = tail_ng * (AMP_TAIL["l"] + 0.38) + 0.3
@@ -542,8 +562,8 @@ def draw_edge(rails, tap_inputs):
         tie_row("ptap1", x - 0.5, x + tail_width + 1.8, y, channel, "vss", x + tail_width + 1.3)
 
     amp_tail(y1, channel_1)
-    # The tail's gate reaches the clk track on the axis, and its drain joins the pair's source drops
-    # sideways on Metal2, so the clock and the tail node are both symmetric about the axis.
+    # The tail's gate reaches the clk track on the axis, and its drain joins the pair's sources sideways on
+    # Metal2, so the clock and the tail node are both symmetric about the axis.
     tail_wf = CMP_TAIL["w"] / CMP_TAIL["ng"]
     tail = Mos("nmos", tail_wf, CMP_TAIL["l"], CMP_TAIL["ng"], x_cmp - 0.15 - (CMP_TAIL["l"] + 0.38), y1)
     drop(channel_1, "clk", tail.gate(0, CMP_TAIL["ng"] - 1), x_cmp)
@@ -551,20 +571,22 @@ def draw_edge(rails, tap_inputs):
     box("m2", x_cmp - X_TAIL_DROP - 0.15, bar.y1, x_cmp + X_TAIL_DROP + 0.15, bar.y2)
     for x in (x_cmp - X_TAIL_DROP, x_cmp + X_TAIL_DROP):
         via_point("m2", "m3", x, bar.yc)
-    bar = tail.source([0, 2])
-    box("m2", bar.x1, y1 - 1.76, bar.x2, bar.y1 + 0.1)
+    source = tail.source([0, 2])
+    box("m2", source.x1, y1 - 1.76, source.x2, source.y1 + 0.1)
     for index, half in enumerate(comparator_halves()):
         with frame(mirror_about(x_cmp) if index else db.DCplxTrans()):
             x = x_cmp - X_TAIL_DROP - 0.7 - mos_width(CMP_PAIR)
-            device("nmos", CMP_PAIR, x, y1, channel_1, half["amp"], half["drain"], "c_tail")
+            mos = device("nmos", CMP_PAIR, x, y1, channel_1, half["amp"], half["drain"], None, drop_source=False)
+            vwire("m3", mos.source_bar.xc, mos.source_bar.yc - 0.15, bar.yc + 0.15, 0.3)
+            via_point("m2", "m3", mos.source_bar.xc, mos.source_bar.yc)
             x -= 2.6 + mos_width(LATCH) + 0.6
             device("nmos", LATCH, x, y1, channel_1, half["latch_in"], half["latch_out"], half["drain"])
-    tie_row("ptap1", x_cmp - 12.2, x_cmp + 11.0, y1, channel_1, "vss", x_cmp - 11.6)
+    tie_row("ptap1", x_cmp - 12.2, x_cmp + 12.2, y1, channel_1, "vss", x_cmp - 11.6, x_cmp + 11.6)
 
     # ROW 2: TAIL, SECOND HALF, AND THE STRONGARM'S PMOS
     y2 = channel_1.top + 2.8
-    channel_2 = Channel(y2 + 4.0 + 1.2, ["nbias", "tail", "vdd", "clk", "set_b", "reset_b", "drain_plus",
-                                         "drain_minus", "vss"])
+    channel_2 = Channel(y2 + 4.0 + 1.2, ["nbias", "tail", "clk", ("drain_plus", "drain_minus"), "vss", "set_b",
+                                         "reset_b", "vdd"])
     amp_tail(y2, channel_2)
     for index, half in enumerate(comparator_halves()):
         with frame(mirror_about(x_cmp) if index else db.DCplxTrans()):
@@ -578,8 +600,8 @@ def draw_edge(rails, tap_inputs):
 
     # ROW 3: INPUT PAIR, ABBA WITH A DUMMY AT EACH END, AND THE LATCH'S NMOS
     y3 = channel_2.top + 2.8
-    channel_3 = Channel(y3 + 4.0 + 1.2, ["in_plus", "in_minus", "inner_plus", "inner_minus", "tail", "set_b",
-                                         "reset_b", "set", "reset", "q", "q_b", "out", "vss"])
+    channel_3 = Channel(y3 + 4.0 + 1.2, ["in_plus", "vss", "in_minus", "tail", "inner_plus", "inner_minus",
+                                         ("set_b", "reset_b"), ("set", "reset"), "vdd", "q_b", "q", "out"])
     pattern = "ABBA"
     unit_ng = PAIR["ng"] // 2
     pair_ng = len(pattern) * unit_ng + 2
@@ -623,12 +645,13 @@ def draw_edge(rails, tap_inputs):
                 placements.insert(0, ((DRIVER[0], 0.13, 1), "q_b", "out", "vss", True))
             start = x_cmp - 1.3 - sum(0.81 + 2.6 for _ in placements) + 2.6
             row("nmos", placements, y3, channel_3, start)
-    tie_row("ptap1", x_cmp - 13.6, x_cmp + 10.2, y3, channel_3, "vss", x_cmp)
+    tie_row("ptap1", x_cmp - 13.6, x_cmp + 13.6, y3, channel_3, "vss", x_cmp)
 
     # ROW 4: CASCODES AND THE LATCH'S PMOS
     y4 = channel_3.top + 2.8
-    channel_4 = Channel(y4 + 4.0 + 1.2, ["inner_plus", "inner_minus", "amp_plus", "amp_minus", "set", "reset",
-                                         "q", "q_b", "q_top", "qb_top", "set_b", "reset_b", "out", "vss", "vdd"])
+    channel_4 = Channel(y4 + 4.0 + 1.2, ["inner_plus", "inner_minus", "amp_plus", "amp_minus",
+                                         ("set_b", "reset_b"), ("set", "reset"), ("qb_top", "q_top"), "vss", "q_b",
+                                         "q", "out", "vdd"])
     for index, (drain, source) in enumerate((("amp_plus", "inner_plus"), ("amp_minus", "inner_minus"))):
         with frame(mirror_about(X_AMP) if index else db.DCplxTrans()):
             device("nmos", AMP_CASCODE, X_AMP - 5.0, y4, channel_4, "vdd", drain, source)
@@ -643,7 +666,7 @@ def draw_edge(rails, tap_inputs):
                 placements.insert(0, ((DRIVER[1], 0.13, 1), "q_b", "out", "vdd", True))
             start = x_cmp - 1.3 - sum(0.81 + 2.6 for _ in placements) + 2.6 - 0.7
             row("pmos", placements, y4, channel_4, start)
-    well_x = (x_cmp - 14.5, x_cmp + 11.0)
+    well_x = (x_cmp - 14.5, x_cmp + 14.5)
     tie_row("ntap1", well_x[0] + 0.5, well_x[1] - 0.5, y4, channel_4, "vdd", x_cmp)
     box("nwell", well_x[0], y4 - 2.9, well_x[1], y4 + 1.6)
 
@@ -674,8 +697,23 @@ def draw_edge(rails, tap_inputs):
 
     # SPINES
     channels = [channel_1, channel_2, channel_3, channel_4, channel_5]
-    for net in SPINE_NETS:
-        x, width = positions[net]
+    # The comparator's inputs come from the band, so each runs on over the other's span, and both see the
+    # same neighbours over the same length. Every rail track of a channel runs the whole comparator as a
+    # shield, whether or not a device drops to it, and clk runs on past the east half as far as it comes
+    # from the west.
+    x_east = x_cmp + X_COMPARATOR_SPINES + 1.1 * len(COMPARATOR_SPINES)
+    for channel in channels:
+        pair_nets = ("amp_plus", "amp_minus")
+        if all(channel.reach.get(net) for net in pair_nets):
+            reach = channel.reach["amp_plus"] + channel.reach["amp_minus"]
+            for net in pair_nets:
+                channel.reach[net] += [min(reach), max(reach)]
+        for net in ("vss", "vdd", "clk"):
+            if net in channel.tracks and (channel.reach[net] or net != "clk"):
+                channel.touch(net, positions[net][0])
+                channel.touch(net, x_east)
+
+    for net, (x, width) in positions.items():
         used = [channel for channel in channels if net in channel.tracks and channel.reach[net]]
         down_to = to_local(0, rails[net])[1] if net in RAIL_NETS else None
         if len(used) > 1 or down_to is not None:
@@ -704,7 +742,7 @@ for net, width in RAILS:
 Y_RAILS_TOP = y
 RAIL_REACH = {net: [] for net, _ in RAILS}
 
-Y_VDD_BUS = (Y_RAILS_TOP + 2.5, Y_RAILS_TOP + 4.5)             # its height sets the input paths equal
+Y_VDD_BUS = (Y_RAILS_TOP + 2.7, Y_RAILS_TOP + 4.7)             # its height sets the input paths equal
 Y_ARRAY = Y_VDD_BUS[1] + 1.0 + 0.9 + PITCH_Y          # row 0; the ring row and its rail sit below
 X_ARRAY = 0.0
 dummies = draw_array(X_ARRAY, Y_ARRAY)
