@@ -702,7 +702,7 @@ def draw_edge(rails, tap_inputs):
     # shield, whether or not a device drops to it, and clk runs on past the east half as far as it comes
     # from the west.
     x_east = x_cmp + X_COMPARATOR_SPINES + 1.1 * len(COMPARATOR_SPINES)
-    for channel in channels:
+    for channel in channels[:4]:
         pair_nets = ("amp_plus", "amp_minus")
         if all(channel.reach.get(net) for net in pair_nets):
             reach = channel.reach["amp_plus"] + channel.reach["amp_minus"]
