@@ -633,7 +633,7 @@ def draw_edge(rails, tap_inputs):
     for net, x_in in tap_inputs:
         channel_3.touch(net, x_in)
 
-    # in_minus runs on to the far A group, so the two input tracks are the same length
+    # in_minus runs on to the far A group, so both input tracks end at one point
     channel_3.touch("in_minus", pair.gx(pair.finger_x((groups[-1][0] + groups[-1][1]) // 2)))
 
     for index, half in enumerate(comparator_halves()):
@@ -766,7 +766,6 @@ for column in (-1, LIVE_COLUMNS):
     for row_index in range(-1, LIVE_ROWS):
         jumper(column, row_index)
 for column in STRING_COLUMNS:
-    first = string_rows(column)
     for row_index in range(-1, LIVE_ROWS):
         below, above = (column, row_index) in dummies, (column, row_index + 1) in dummies
         if below and above:
@@ -819,7 +818,7 @@ box("m1", x_feed - 0.7, first.north.y1, first.north.x1 + 0.2, first.north.y2)
 via("m1", "m2", x_feed - 0.7, first.north.y1, first.north.x2, first.north.y2, count="ladder_vdd")
 vwire("m2", x_feed, Y_VDD_BUS[1] - 0.1, first.north.y2, 1.4)
 
-# Jump 1 is Metal2 and Metal3 together, and lands on a pad in the gap that takes a 3 x 3 Via1 array.
+# Jump 1 is Metal2 and Metal3 together, and lands on pads in the gap that take 9 and 12 Via1 cuts.
 # Its Metal3 starts above the lad sense line, which crosses the gap on Metal3 just below unit 17.
 unit_17 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP])
 unit_18 = unit_at(LADDER_COLUMN, LADDER_ROW[LOWER_TAP + 1])
