@@ -36,10 +36,13 @@ build/extract/%.toml: signoff/%.toml
 	grep -v '^extracted = ' $< > $@
 
 # Magic writes one transistor a finger. The merge keeps its capacitors and gives each schematic transistor
-# one multiplied device, which simulates as fast as the schematic.
+# one multiplied device, which simulates as fast as the schematic. The window's couplings below 0.1 fF go
+# to ground, because its tap routes over the resistor array made the RF benches' sparse solver crawl.
+MERGE_OPTIONS_acl_window := --ground-below 0.1f
+
 build/extracted/%_merged.spice: build/layout/%.gds build/extract/%.toml spice/%.spice scripts/merge_fingers.py
 	signoff extract build/extract/$*.toml $*
-	python3 scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
+	python3 scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@ $(MERGE_OPTIONS_$*)
 
 # pictures for the documents, each under about 150 kB
 PNG_SIZE_acl_core := 1400x700

@@ -50,7 +50,8 @@ Xread_low lo_read read lo rst_n vdd vss sg13g2_dfrbpq_1
 .csparam sweep_to = {1.3*target}
 .csparam sweep_step = {0.01*target}
 
-.options method=gear reltol=1e-4
+* KLU, since these runs hold no noise analysis and the extracted window factors far faster with it
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

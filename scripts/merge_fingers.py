@@ -159,6 +159,30 @@ def merged_netlist(extracted_path, schematic_path):
     return output, len(extracted), len(body)
 
 
+# SMALL COUPLINGS
+# A coupling below the threshold becomes one capacitor of the same value from each of its nets to ground,
+# so every net keeps its total capacitance. Long routes over the window's resistor array couple to hundreds
+# of string nodes, and ngspice's sparse solver (the one that noise analysis needs) then fills the matrix
+# and runs about 30 times slower.
+
+RAILS = ("vdd", "vss")
+
+
+def ground_small_couplings(lines, threshold, ground="vss"):
+    output, grounded = [], 0
+    for line in lines:
+        words = line.split() if isinstance(line, str) else []
+        if words and words[0][:1] in "cC" and len(words) >= 4 and not set(words[1:3]) & set(RAILS):
+            capacitance = value(words[3], f"capacitor {words[0]}")
+            if capacitance < threshold:
+                output.append(f"{words[0]}_a {words[1]} {ground} {words[3]}")
+                output.append(f"{words[0]}_b {words[2]} {ground} {words[3]}")
+                grounded += 1
+                continue
+        output.append(line)
+    return output, grounded
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -168,19 +192,31 @@ def main(argv=None):
     parser.add_argument("extracted", help="netlist written by the extraction, one device a finger")
     parser.add_argument("schematic", help="the cell's schematic netlist, which gives the devices to merge into")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--ground-below", metavar="CAPACITANCE",
+                        help="move each coupling between two signal nets below this value (such as 0.1f) to ground")
     arguments = parser.parse_args(argv)
     try:
         output, fingers, devices = merged_netlist(arguments.extracted, arguments.schematic)
+        grounded = None
+        if arguments.ground_below is not None:
+            threshold = value(arguments.ground_below, "--ground-below")
+            if threshold <= 0:
+                raise NetlistFault(f"--ground-below {arguments.ground_below} is not a positive capacitance")
+            output, grounded = ground_small_couplings(output, threshold)
     except NetlistFault as fault:
         print(f"merge_fingers: {fault}", file=sys.stderr)
         return 1
 
     with open(arguments.merged, "w") as handle:
         handle.write(f"* written by scripts/merge_fingers.py from {arguments.extracted} and {arguments.schematic}, "
-                     f"{fingers} extracted transistors merged into {devices}\n")
+                     f"{fingers} extracted transistors merged into {devices}"
+                     + (f", {grounded} couplings below {arguments.ground_below} grounded" if grounded is not None else "")
+                     + "\n")
         handle.write("\n".join(output) + "\n")
     print(f"extracted_transistors = {fingers}")
     print(f"merged_transistors = {devices}")
+    if grounded is not None:
+        print(f"grounded_couplings = {grounded}")
     return 0
 
 

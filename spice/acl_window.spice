@@ -323,8 +323,11 @@ XMhigh_qb_p1 high_qb_top high_set vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMhigh_qb_p2 high_q_b high_q high_qb_top vdd sg13_lv_pmos w=1u l=0.13u
 XMhigh_qb_n1 high_q_b high_set vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMhigh_qb_n2 high_q_b high_q vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMhigh_out_p hi high_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* hi is held low while the bias is missing
+XMhigh_out_p hi_top high_q_b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; series pair at twice the inverter's width
+XMhigh_gate_p hi absent hi_top vdd sg13_lv_pmos w=2u l=0.13u
 XMhigh_out_n hi high_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMhigh_gate_n hi absent vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LOWER EDGE COMPARATOR
 * lo is asserted when rep rises above the 17-unit tap, that is when the replica current is below 0.85 I_T.
@@ -353,7 +356,19 @@ XMlow_qb_p1 low_qb_top low_set vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_qb_p2 low_q_b low_q low_qb_top vdd sg13_lv_pmos w=1u l=0.13u
 XMlow_qb_n1 low_q_b low_set vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMlow_qb_n2 low_q_b low_q vss vss sg13_lv_nmos w=0.5u l=0.13u
+* lo is held high while the bias is missing
 XMlow_out_p lo low_q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMlow_out_n lo low_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlow_gate_p lo present vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlow_out_n lo low_q_b low_bottom vss sg13_lv_nmos w=1u l=0.13u  ; series pair at twice the inverter's width
+XMlow_gate_n low_bottom present vss vss sg13_lv_nmos w=1u l=0.13u
+
+* BIAS PRESENCE
+* With no bench current every input of both comparators sits at vdd, and their decisions follow the latches'
+* history. absent rises when nbias carries no current, so the window reads "below the low edge" in both
+* states and the sequencer latches fault0 alone.
+XMbias_sense absent nbias vss vss sg13_lv_nmos w=8u l=2u ng=8  ; 4 units, 5.3 uA at nominal bias
+XMbias_pullup absent vss vdd vdd sg13_lv_pmos w=0.5u l=10u  ; 1.0 to 2.5 uA, so absent trips below about 40% of the bench current
+XMpresent_n present absent vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpresent_p present absent vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends acl_window

@@ -138,3 +138,65 @@ def test_netlist_without_transistors_fails(tmp_path):
 
     assert completed.returncode != 0
     assert "no transistor" in completed.stderr
+
+
+# SMALL COUPLINGS
+
+def capacitors(path):
+    return {words[0]: (words[1], words[2], number(words[3].replace("f", "e-15")))
+            for words in (line.split() for line in path.read_text().splitlines())
+            if words and words[0].startswith("C")}
+
+
+def run_grounded(tmp_path, threshold):
+    target = tmp_path / "grounded.spice"
+    completed = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "merge_fingers_couplings.spice"),
+                                str(CASES / "merge_fingers_couplings.spice"), str(target),
+                                "--ground-below", threshold], capture_output=True, text=True, timeout=30)
+    return completed, target
+
+
+def test_small_couplings_go_to_ground_at_both_ends(tmp_path):
+    completed, target = run_grounded(tmp_path, "0.1f")
+    assert completed.returncode == 0, completed.stderr
+    assert "grounded_couplings = 2" in completed.stdout
+    found = capacitors(target)
+    assert found["Cw0_a"] == ("in", "vss", pytest.approx(5e-17))
+    assert found["Cw0_b"] == ("out", "vss", pytest.approx(5e-17))
+    assert found["Cw4_a"] == ("in", "vss", pytest.approx(8e-17))
+    assert found["Cw1"] == ("in", "out", pytest.approx(2.5e-16))
+    assert found["Cw2"] == ("out", "vdd", pytest.approx(1e-17))
+    assert found["Cw3"] == ("in", "vss", pytest.approx(2e-17))
+    assert "Cw0" not in found and "Cw4" not in found
+
+
+def test_each_net_keeps_its_total_capacitance(tmp_path):
+    completed, target = run_grounded(tmp_path, "1f")
+    assert completed.returncode == 0, completed.stderr
+    found = capacitors(target)
+    assert all(vdd_or_vss in ("vdd", "vss") for _, vdd_or_vss, _ in found.values())
+    total_in = sum(value for a, b, value in found.values() if "in" in (a, b))
+    assert total_in == pytest.approx(5e-17 + 2.5e-16 + 2e-17 + 8e-17)
+
+
+def test_threshold_keeps_larger_couplings(tmp_path):
+    completed, target = run_grounded(tmp_path, "0.06f")
+    assert "grounded_couplings = 1" in completed.stdout
+    assert capacitors(target)["Cw4"] == ("in", "out", pytest.approx(8e-17))
+
+
+@pytest.mark.parametrize("threshold", ["abc", "0", "-1f"])
+def test_bad_threshold_fails(tmp_path, threshold):
+    completed, target = run_grounded(tmp_path, threshold)
+    assert completed.returncode != 0
+    assert not target.exists()
+
+
+def test_garbled_capacitance_fails(tmp_path):
+    source = tmp_path / "garbled.spice"
+    source.write_text((CASES / "merge_fingers_couplings.spice").read_text().replace("5e-17", "5x-17"))
+    completed = subprocess.run([sys.executable, str(SCRIPT), str(source), str(CASES / "merge_fingers_couplings.spice"),
+                                str(tmp_path / "out.spice"), "--ground-below", "0.1f"],
+                               capture_output=True, text=True, timeout=30)
+    assert completed.returncode != 0
+    assert "Cw0" in completed.stderr
