@@ -86,9 +86,10 @@ XRladder_20 ladder_19 ladder_20 0 rppd w=2u l=1.65u b=0
 XRladder_21 ladder_20 ladder_21 0 rppd w=2u l=1.65u b=0
 XRladder_22 ladder_21 ladder_22 0 rppd w=2u l=1.65u b=0
 XRladder_23 ladder_22 lad 0 rppd w=2u l=1.65u b=0
-* nbias carries the gates of the two preamplifier tails
+* nbias carries the gates of the two preamplifier tails and of the bias-presence sense
 XMtail_high vdd nbias 0 0 sg13_lv_nmos w=36u l=2u ng=36
 XMtail_low vdd nbias 0 0 sg13_lv_nmos w=36u l=2u ng=36
+XMbias_sense vdd nbias 0 0 sg13_lv_nmos w=8u l=2u ng=8
 
 * WIRE LOADS
 * the estimates of the match, the load and the top
