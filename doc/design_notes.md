@@ -416,3 +416,41 @@ wiring a link would have moved both edges by about 5%. It is now 12 parallel str
 links carry the ladder's 50.7 uA, with the string tops and the ladder top at one vdd point and rep at the
 strings' common junction. On the schematic the change is exact: the edges bench at typ printed the same
 figures before and after (edge_low -14.622%, edge_high 15.378%, rep_error -0.008%).
+
+## Extracted window and the sparse solver
+
+The first extracted window took more than 30 minutes for one window bench sample at typ, against about a
+minute on the schematic, and signoff stopped it. Magic's netlist holds 3077 capacitors on 669 nets, and the
+tap routes that cross the resistor array couple to hundreds of string nodes (ladder_17 to 250 nets, rep to
+133). ngspice's Sparse 1.3 solver fills that matrix: a 0.1 us stretch of the window bench took 171 s, and an
+operating point with 21 ac points at 1.4 GHz took 63 s.
+
+- KLU solved the same stretch in 2.5 s, with the same 1690 iterations. ngspice refuses noise analysis under
+  KLU, and a solver set in the deck cannot be changed between analyses, so KLU serves only the benches
+  without noise. The edges and window benches share benches/edge_sweep.inc, which now sets it.
+- The rf, supply and noise_match benches need noise analysis and the sparse solver, and they hold the whole
+  window. The merge now moves every coupling below 0.1 fF between two signal nets to ground at both of its
+  ends (1930 of 2068 couplings, 65 fF of 383 fF), so each net keeps its total capacitance. The same stretch
+  then took 5.3 s on the sparse solver, and the rf bench at typ took 4.5 CPU minutes against 3.7 with the
+  schematic window. Te moved from 74.156 to 74.147 K. Couplings to vdd and vss are kept as Magic wrote them.
+- Grounding at 0.3 fF and 1 fF was tried too. The operating point then needed 4,000 to 37,000 iterations
+  through gmin stepping, because the output latches of both comparators are bistable with the clock stopped
+  and the solver wandered between their solutions. At 0.1 fF it needed 1545.
+
+## No bench current
+
+The self-test must fail a die whose ibias pin is open. On transistors (selftest at typ, extracted core) it did
+end with pass = 0, but with fault code 7 from a tie. With no bench current, rep, lad and ladder_17 all sit
+within 0.3 mV of vdd and the preamplifier tails carry no current, so both sides of each preamplifier sat at
+1.1899 to 1.1905 V, only 0.08 to 1.2 uV apart against a StrongARM offset of 2.8 mV at 1 sigma. The latches
+split about 2 ns late, and the decisions alternated with their history (hi = lo = 0, then hi = lo = 1). On
+silicon each comparator's own offset would decide, and the code could be 1, 4, 6 or 7.
+
+A current-biased input stage cannot decide without its bias, so the window now detects it. A 4-unit nMOS on
+nbias (5.3 uA at nominal) pulls the node absent low against a weak pMOS (w = 0.5 um, l = 10 um, 1.0 to
+2.5 uA over the corners), and absent holds hi low and lo high through the output gates. absent stays below
+30 mV with 50 uA of bench current and rises within 50 mV of vdd with 0.5 uA or less, at tt, ss at 0 C and
+70 C, and ff at 0 C and at 70 C with 1.08 V (scratch operating points). The check costs about 2 uA. With it,
+the selftest at typ on the schematic gives pass = 1 and code 0 with the bench current, and pass = 0 with
+fault0 alone (code 1) without it, hi at 0 and lo at vdd through the whole sequence. fault0 is also the true
+reading, since the replica carries no current.
