@@ -420,7 +420,7 @@ figures before and after (edge_low -14.622%, edge_high 15.378%, rep_error -0.008
 ## Extracted window and the sparse solver
 
 The first extracted window took more than 30 minutes for one window bench sample at typ, against about a
-minute on the schematic, and signoff stopped it. Magic's netlist holds 3077 capacitors on 669 nets, and the
+minute on the schematic, and signoff stopped it. Magic's netlist held 3077 capacitors on 669 nets, and the
 tap routes that cross the resistor array couple to hundreds of string nodes (ladder_17 to 250 nets, rep to
 133). ngspice's Sparse 1.3 solver fills that matrix: a 0.1 us stretch of the window bench took 171 s, and an
 operating point with 21 ac points at 1.4 GHz took 63 s.
@@ -430,7 +430,8 @@ operating point with 21 ac points at 1.4 GHz took 63 s.
   without noise. The edges and window benches share benches/edge_sweep.inc, which now sets it.
 - The rf, supply and noise_match benches need noise analysis and the sparse solver, and they hold the whole
   window. The merge now moves every coupling below 0.1 fF between two signal nets to ground at both of its
-  ends (1930 of 2068 couplings, 65 fF of 383 fF), so each net keeps its total capacitance. The same stretch
+  ends (1930 of 2073 couplings, 68 fF of 304 fF, on the drawing of the sign-off runs), so each net keeps
+  its total capacitance. The same stretch
   then took 5.3 s on the sparse solver, and the rf bench at typ took 4.5 CPU minutes against 3.7 with the
   schematic window. Te moved from 74.156 to 74.147 K. Couplings to vdd and vss are kept as Magic wrote them.
 - Grounding at 0.3 fF and 1 fF was tried too. The operating point then needed 4,000 to 37,000 iterations
