@@ -22,6 +22,7 @@ module acl_model #(
   localparam real KELVIN = 273.15;
   localparam real EDGE_LOW = 0.85;
   localparam real EDGE_HIGH = 1.15;
+  localparam real BIAS_PRESENT = 0.3;  // share of the fitted bench current that the window's bias check needs
   localparam int  CODE_TARGET = 8;
   localparam int  PARAM_COUNT = 24;
 
@@ -157,8 +158,10 @@ module acl_model #(
 
   // WINDOW
   // The comparators decide on the rising clk_cmp edge and their latches hold the result. I_T is the
-  // ladder's current, which does not follow the trim. With no bench current neither comparator asserts.
+  // ladder's current, which does not follow the trim. The window's bias check trips between 0.19 and 0.47
+  // of the nominal bench current over the corners, and below it holds lo high and hi low.
   real decided;
+  logic bias_missing;
 
   initial begin
     hi = 1'b0;
@@ -168,8 +171,9 @@ module acl_model #(
   always @(posedge clk_cmp) begin
     decided = ratio_at($realtime);
     rep_ratio = decided;
-    hi <= decided > EDGE_HIGH;
-    lo <= decided < EDGE_LOW && ibias_ua > 0.0;
+    bias_missing = ibias_ua < BIAS_PRESENT * ibias_fit_ua;
+    hi <= decided > EDGE_HIGH && !bias_missing;
+    lo <= decided < EDGE_LOW || bias_missing;
   end
 
 endmodule

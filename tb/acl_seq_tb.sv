@@ -339,13 +339,13 @@ module acl_seq_tb;
     run_test("replica gain 25% low at code 15", 1'b0, 1'b0, 1'b1, 3'b000);
 
     // stuck bias
-    // With no bench current neither comparator asserts, so only the ambient check can fail the part.
+    // With no bench current the window's bias check holds lo in both states, so only fault0 is set.
     set_part(TYPICAL, 8);
     ibias_ua = 0.0;
-    run_test("no bench current", 1'b0, 1'b0, 1'b0, 3'b100);
+    run_test("no bench current", 1'b0, 1'b0, 1'b0, 3'b001);
     set_part(TYPICAL, 8);
     ibias_ua = 0.0;
-    run_test("no bench current, mode 1", 1'b1, 1'b0, 1'b0, 3'b100);
+    run_test("no bench current, mode 1", 1'b1, 1'b0, 1'b0, 3'b001);
     set_part(AMBIENT_BIASED, 8);
     run_test("gate biased in the ambient state", 1'b0, 1'b0, 1'b0, 3'b100);
     set_part(AMBIENT_BIASED, 8);

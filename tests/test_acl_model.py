@@ -145,7 +145,7 @@ def test_flags_change_only_on_the_rising_clk_cmp(tmp_path):
     assert (values["low after a falling edge hi"], values["low after a falling edge lo"]) == (0, 1)
 
 
-def test_no_bench_current_asserts_no_flag(tmp_path):
+def test_no_bench_current_holds_lo(tmp_path):
     body = f"""    ibias_ua = 0.0; cold = 1'b1; trim = 4'd0;
     #(20 * {TAU_NS});
     decide("cold");
@@ -154,7 +154,7 @@ def test_no_bench_current_asserts_no_flag(tmp_path):
     decide("ambient");"""
     values = figures(run_model(tmp_path, body))
     for state in ("cold", "ambient"):
-        assert (values[f"{state} hi"], values[f"{state} lo"]) == (0, 0)
+        assert (values[f"{state} hi"], values[f"{state} lo"]) == (0, 1)
 
 
 def test_settling_with_and_without_pre(tmp_path):
