@@ -19,7 +19,11 @@ LATCH = dict(w=4.0, l=0.5, ng=1)                        # latch nMOS and pMOS
 PRECHARGE = dict(w=1.0, l=0.13, ng=1)
 INVERTER = (0.6, 0.3)                                   # set and reset inverters, nMOS and pMOS width
 NOR = (0.5, 1.0)
-DRIVER = (0.5, 1.0)
+OUTPUT_NOR = (0.5, 2.0)                                 # upper edge's output gate, nMOS and pMOS width
+OUTPUT_NAND = (1.0, 1.0)                                # lower edge's output gate
+BIAS_SENSE = dict(w=8.0, l=2.0, ng=8)
+BIAS_PULLUP = dict(w=0.5, l=10.0, ng=1)
+PRESENT = (0.5, 1.0)                                    # inverter from absent to present
 
 # LAYERS
 layout = db.Layout()
@@ -510,7 +514,7 @@ X_TAIL_DROP = 2.905                                     # the comparator pair's 
 X_SPINES = 48.0
 SPINE_NETS = ["nbias", "tail", "inner_plus", "inner_minus", "amp_plus", "amp_minus", "vss", "vdd", "clk"]
 COMPARATOR_SPINES = [("drain_plus", "drain_minus"), ("set_b", "reset_b"), ("set", "reset"), ("q_b", "q"),
-                     ("out", None)]
+                     ("out", None), ("flag", "present")]
 X_COMPARATOR_SPINES = 15.0                             # from the comparator's axis, clear of its widest row
 RAIL_NETS = ("vdd", "vss", "nbias", "clk")
 
@@ -542,9 +546,32 @@ def spine_positions():
     return positions, x_cmp
 
 
-def draw_edge(rails, tap_inputs):
-    """One preamplifier and comparator in the current frame; returns the output point and the input tracks' y."""
+def output_gate(gate, kind):
+    """The driver half's output gate, on q_b and flag: a NOR for the upper edge, a NAND for the lower edge.
+
+    The device on flag stands farthest from the axis, and a series pair joins on the out_mid track."""
+    nmos, pmos = OUTPUT_NOR if gate == "nor" else OUTPUT_NAND
+    width = nmos if kind == "nmos" else pmos
+    if (gate, kind) == ("nor", "nmos"):
+        nets = [("flag", "out", "vss", True), ("q_b", "out", "vss", True)]
+    elif (gate, kind) == ("nor", "pmos"):
+        nets = [("flag", "out", "out_mid", False), ("q_b", "out_mid", "vdd", True)]
+    elif (gate, kind) == ("nand", "nmos"):
+        nets = [("flag", "out_mid", "vss", True), ("q_b", "out", "out_mid", False)]
+    else:
+        nets = [("flag", "out", "vdd", True), ("q_b", "out", "vdd", True)]
+    return [((width, 0.13, 1),) + entry for entry in nets]
+
+
+def draw_edge(rails, tap_inputs, gate, detector=False):
+    """One preamplifier and comparator in the current frame; returns the output point and the input tracks' y.
+
+    The output gate's flag input is absent on the upper edge (gate "nor") and present on the lower edge
+    (gate "nand"). The edge with the detector draws the bias-presence check above its comparator, and
+    present leaves it on a spine down to the south rail, which reaches the other edge's flag spine."""
     positions, x_cmp = spine_positions()
+    rail_of = {net: net for net in RAIL_NETS}
+    rail_of["present" if detector else "flag"] = "present"
 
     # ROW 1: PREAMPLIFIER TAIL, FIRST HALF, AND THE STRONGARM'S NMOS
     y1 = 3.0
@@ -601,7 +628,8 @@ def draw_edge(rails, tap_inputs):
     # ROW 3: INPUT PAIR, ABBA WITH A DUMMY AT EACH END, AND THE LATCH'S NMOS
     y3 = channel_2.top + 2.8
     channel_3 = Channel(y3 + 4.0 + 1.2, ["in_plus", "vss", "in_minus", "tail", "inner_plus", "inner_minus",
-                                         ("set_b", "reset_b"), ("set", "reset"), "vdd", "q_b", "q", "out"])
+                                         ("set_b", "reset_b"), ("set", "reset"), "vdd", "q_b", "q", "out", "flag"]
+                        + (["out_mid"] if gate == "nand" else []))
     pattern = "ABBA"
     unit_ng = PAIR["ng"] // 2
     pair_ng = len(pattern) * unit_ng + 2
@@ -642,16 +670,16 @@ def draw_edge(rails, tap_inputs):
                           (NOR[0:1] + (0.13, 1), half["logic"], half["nor_out"], "vss", True),
                           ((INVERTER[0], 0.13, 1), half["latch_out"], half["logic"], "vss", True)]
             if half["driver"]:
-                placements.insert(0, ((DRIVER[0], 0.13, 1), "q_b", "out", "vss", True))
+                placements[0:0] = output_gate(gate, "nmos")
             start = x_cmp - 1.3 - sum(0.81 + 2.6 for _ in placements) + 2.6
             row("nmos", placements, y3, channel_3, start)
-    tie_row("ptap1", x_cmp - 13.6, x_cmp + 13.6, y3, channel_3, "vss", x_cmp)
+    tie_row("ptap1", x_cmp - 16.4, x_cmp + 16.4, y3, channel_3, "vss", x_cmp)
 
     # ROW 4: CASCODES AND THE LATCH'S PMOS
     y4 = channel_3.top + 2.8
     channel_4 = Channel(y4 + 4.0 + 1.2, ["inner_plus", "inner_minus", "amp_plus", "amp_minus",
                                          ("set_b", "reset_b"), ("set", "reset"), ("qb_top", "q_top"), "vss", "q_b",
-                                         "q", "out", "vdd"])
+                                         "q", "out", "flag"] + (["out_mid"] if gate == "nor" else []) + ["vdd"])
     for index, (drain, source) in enumerate((("amp_plus", "inner_plus"), ("amp_minus", "inner_minus"))):
         with frame(mirror_about(X_AMP) if index else db.DCplxTrans()):
             device("nmos", AMP_CASCODE, X_AMP - 5.0, y4, channel_4, "vdd", drain, source)
@@ -663,12 +691,12 @@ def draw_edge(rails, tap_inputs):
                           ((NOR[1], 0.13, 1), half["logic"], half["nor_top"], "vdd", True),
                           ((INVERTER[1], 0.13, 1), half["latch_out"], half["logic"], "vdd", True)]
             if half["driver"]:
-                placements.insert(0, ((DRIVER[1], 0.13, 1), "q_b", "out", "vdd", True))
+                placements[0:0] = output_gate(gate, "pmos")
             start = x_cmp - 1.3 - sum(0.81 + 2.6 for _ in placements) + 2.6 - 0.7
             row("pmos", placements, y4, channel_4, start)
-    well_x = (x_cmp - 14.5, x_cmp + 14.5)
+    well_x = (x_cmp - 17.4, x_cmp + 17.4)
     tie_row("ntap1", well_x[0] + 0.5, well_x[1] - 0.5, y4, channel_4, "vdd", x_cmp)
-    box("nwell", well_x[0], y4 - 2.9, well_x[1], y4 + 1.6)
+    box("nwell", well_x[0], y4 - 2.9, well_x[1], y4 + max(OUTPUT_NOR[1], OUTPUT_NAND[1]) + 0.6)
 
     # ROW 5: LOADS SIDE BY SIDE ON THE AXIS, A HOLD CAPACITOR BESIDE EACH
     # The capacitors' Metal5 plates are vdd and lie over the top track of the channel below them.
@@ -695,8 +723,27 @@ def draw_edge(rails, tap_inputs):
             via("m4", "m5", x_tap - 0.5, channel_4.y(net) - 0.25, x_tap + 0.5, channel_4.y(net) + 0.25)
             channel_4.touch(net, x_tap)
 
-    # SPINES
+    # ROWS 6 AND 7: BIAS PRESENCE CHECK ABOVE THE COMPARATOR
+    # The sense nMOS takes nbias from the band's spine, and absent is this edge's flag.
     channels = [channel_1, channel_2, channel_3, channel_4, channel_5]
+    if detector:
+        y6 = channel_4.top + 2.8
+        channel_6 = Channel(y6 + 4.0 + 1.2, ["nbias", "vss", "flag", "present"])
+        placements = [(BIAS_SENSE, "nbias", "flag", "vss", True),
+                      ((PRESENT[0], 0.13, 1), "flag", "present", "vss", True)]
+        _, x_end = row("nmos", placements, y6, channel_6, x_cmp - 15.0)
+        tie_row("ptap1", x_cmp - 15.5, x_end + 1.5, y6, channel_6, "vss", x_end + 0.9)
+
+        y7 = channel_6.top + 2.8
+        channel_7 = Channel(y7 + 4.0 + 1.2, ["vss", "flag", "present", "vdd"])
+        placements = [(BIAS_PULLUP, "vss", "flag", "vdd", True),
+                      ((PRESENT[1], 0.13, 1), "flag", "present", "vdd", True)]
+        _, x_end = row("pmos", placements, y7, channel_7, x_cmp - 15.0)
+        tie_row("ntap1", x_cmp - 15.5, x_end + 1.5, y7, channel_7, "vdd", x_end + 0.9)
+        box("nwell", x_cmp - 16.0, y7 - 2.9, x_end + 2.0, y7 + PRESENT[1] + 0.6)
+        channels += [channel_6, channel_7]
+
+    # SPINES
     # The comparator's inputs come from the band, so each runs on over the other's span, and both see the
     # same neighbours over the same length. Every rail track of a channel runs the whole comparator as a
     # shield, whether or not a device drops to it, and clk runs on past the east half as far as it comes
@@ -715,12 +762,13 @@ def draw_edge(rails, tap_inputs):
 
     for net, (x, width) in positions.items():
         used = [channel for channel in channels if net in channel.tracks and channel.reach[net]]
-        down_to = to_local(0, rails[net])[1] if net in RAIL_NETS else None
+        rail = rail_of.get(net)
+        down_to = to_local(0, rails[rail])[1] if rail else None
         if len(used) > 1 or down_to is not None:
             spine(net, x, used, width, down_to)
             if down_to is not None:
                 via("m4", "m5", x - width / 2, down_to - 0.3, x + width / 2, down_to + 0.3)
-                RAIL_REACH[net].append(to_global(x, 0)[0])
+                RAIL_REACH[rail].append(to_global(x, 0)[0])
 
     for channel in channels:
         channel.draw()
@@ -740,7 +788,9 @@ for net, width in RAILS:
     rails[net] = y + width / 2
     y += width + 0.8
 Y_RAILS_TOP = y
-RAIL_REACH = {net: [] for net, _ in RAILS}
+# present runs below the port rails, from the detector's edge to the other edge's output gate
+rails["present"] = 0.25
+RAIL_REACH = {net: [] for net, _ in RAILS + [("present", 0.5)]}
 
 Y_VDD_BUS = (Y_RAILS_TOP + 2.7, Y_RAILS_TOP + 4.7)             # its height sets the input paths equal
 Y_ARRAY = Y_VDD_BUS[1] + 1.0 + 0.9 + PITCH_Y          # row 0; the ring row and its rail sit below
@@ -884,10 +934,12 @@ X_WEST = ux(-1, -6.5)
 Y_EDGE = Y_RAILS_TOP + 0.5
 IN_PLUS, IN_MINUS = -1.5, -3.5                           # local x of each input's riser in the gap
 edges = {}
-for name, origin, mirror, output in (("upper", X_EAST, False, "hi"), ("lower", X_WEST, True, "lo")):
+EDGES = [("upper", X_EAST, False, "hi", "nor"), ("lower", X_WEST, True, "lo", "nand")]
+for name, origin, mirror, output, gate in EDGES:
     trans = shift(origin, Y_EDGE) * (mirror_about(0) if mirror else db.DCplxTrans())
     with frame(trans):
-        out, y_plus, y_minus = draw_edge(rails, [("in_plus", IN_PLUS), ("in_minus", IN_MINUS)])
+        out, y_plus, y_minus = draw_edge(rails, [("in_plus", IN_PLUS), ("in_minus", IN_MINUS)], gate,
+                                         detector=name == "upper")
         label(output, "m4", *to_local(*out))
         edges[name] = dict(plus=(to_global(IN_PLUS, 0)[0], y_plus), minus=(to_global(IN_MINUS, 0)[0], y_minus))
 
@@ -915,6 +967,8 @@ for net, width in RAILS:
     reach = RAIL_REACH[net]
     hwire("m4", min(reach) - 1.0, max(reach) + 1.0, rails[net], width)
     label(net, "m4", min(reach) - 0.5, rails[net])
+reach = RAIL_REACH["present"]
+hwire("m4", min(reach) - 0.4, max(reach) + 0.4, rails["present"], 0.5)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
