@@ -78,9 +78,12 @@ model: seq extract
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the drawn core alone, as row te_core of signoff/acl_core.toml judges it
-.PHONY: core
+.PHONY: core window
 core: extract
 	signoff sim signoff/acl_core.toml core --corner $(CORNER)
+
+window: extract
+	signoff sim signoff/acl_window.toml window --corner $(CORNER)
 
 flow:
 	signoff sim $(CONFIG) seq_flow --corner typ

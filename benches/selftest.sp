@@ -42,7 +42,8 @@ Cf1 fault1 0 10f
 Cf2 fault2 0 10f
 .include $ROOT/spice/acl_top.spice
 
-.options method=gear reltol=1e-4
+* KLU, since the run holds no noise analysis and the extracted window factors far faster with it
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

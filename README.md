@@ -77,15 +77,17 @@ The layout picture is made by `make layout-png` from the GDS that `make layout` 
 | acl_match | spice/acl_match.spice | DC block, shunt Cp, series Lg, low-frequency shunt Rs + Llf |
 | acl_core | spice/acl_core.spice, layout/acl_core.py | core and cascode with Cgs, cascode-node damping, bias mirror with trim DAC, Rb with precharge, replica with its drain regulator, ladder mirror and cascode, S1, S2 with Ramb and Camb |
 | acl_load | spice/acl_load.spice | 50 ohm rppd drain load and decoupling |
-| acl_window | spice/acl_window.spice | Rrep, 23-unit ladder, preamplifiers on nbias, two StrongARM comparators with latches |
+| acl_window | spice/acl_window.spice, layout/acl_window.py | Rrep as 12 strings of 20 units, 23-unit ladder, preamplifiers on nbias, two StrongARM comparators with latches, bias-presence check and output gates |
 | acl_seq | rtl/acl_seq.sv | self-test sequencer, synthesised onto sg13g2_stdcell by rtl/acl_seq.tcl |
 | acl_inductor | spice/acl_inductor.spice | lumped inductor, Q = 15 at 1.4 GHz |
-| acl_top | spice/acl_top.spice | the blocks above with Ls |
+| acl_rf_path | spice/acl_rf_path.spice | acl_match, acl_core, Ls and its wire, with the far end of Ls as a port (included, not a listed cell) |
+| acl_top | spice/acl_top.spice | the RF path with Ls tied to vss, the load, the window and the sequencer |
 
 The self-test is run by the tester at code 8. It checks the replica current against edges at 0.85 and 1.15 of
 the target current in the cold state, and expects the replica below the low edge in the ambient state. The
-fault code is fault0 (cold below the low edge), fault1 (cold above the high edge) and fault2 (ambient not low
-with hi clear).
+fault code is fault0 (cold below the low edge), fault1 (cold above the high edge) and fault2 (ambient not below
+the low edge, or above the high edge). Without bench current the window holds lo, so such a die ends with
+fault0 alone.
 
 ## Set-up
 
@@ -94,16 +96,19 @@ Verilog, KLayout, Magic and Netgen installed. `signoff` is the project's sign-of
 SIGNOFF PASS is signed off.
 
     .ci/run                     # build, tests, sign-off of every configuration and the open items
-    make seq layout extract     # the sequencer netlist, the core's GDS and its merged extraction
+    make seq layout extract     # the sequencer netlist, both drawn cells' GDS and their merged extractions
     make test                   # the tests alone
 
 `make noise`, `make sparams`, `make match`, `make supply`, `make edges`, `make selftest` and `make model` run the
-rf, stability, noise_match, supply, edges, selftest and model benches at one corner (CORNER=typ by default) on the
-extracted core and print their figures. `make layout` draws the core into build/layout/acl_core.gds and
-`make extract` extracts it and merges its fingers into build/extracted/acl_core_merged.spice. Outside CI,
-`make crossings` runs the rf, stability, edges and selftest benches at the crossings of the specification's
-ranges, and `make mismatch` runs 30 edges samples at slow_cold and fast_cold and prints the self-test margins
-(doc/crossings.md). `make flow` takes the sequencer through the stock OpenROAD flow and times it. The
-datasheet's plots are made by `python3 scripts/datasheet_plots.py build/signoff/arl_cold_load --label RUN`
-from the output folder of a `signoff run` (matplotlib). Design notes are in doc/design_notes.md and the
+rf, stability, noise_match, supply, edges, selftest and model benches at one corner (CORNER=typ by default) with
+both drawn cells extracted and print their figures. `make core` runs the core bench of signoff/acl_core.toml and
+`make window` the window bench of signoff/acl_window.toml. `make layout` draws acl_core and acl_window into
+build/layout/, and `make extract` extracts them and merges their fingers into build/extracted/CELL_merged.spice.
+Outside CI, `make defects` runs the self-test on two defective dies (the trim MSB stuck at 0, S1 never
+closing), each in a copy of the project, and `make budget` prints each element's share of Te at typ on the
+schematic. `make crossings` runs the rf, stability, edges and selftest benches at the crossings of the
+specification's ranges, and `make mismatch` runs 30 edges samples at slow_cold and fast_cold and prints the
+self-test margins (doc/crossings.md). `make flow` takes the sequencer through the stock OpenROAD flow and times
+it. The datasheet's plots are made by `python3 scripts/datasheet_plots.py build/signoff/arl_cold_load --label
+RUN` from the output folder of a `signoff run` (matplotlib). Design notes are in doc/design_notes.md and the
 review table in doc/design_review.rst.
