@@ -38,6 +38,9 @@ V3 rfin_b 0 dc 0 ac 0 portnum 3 z0 50
 
 .include $ROOT/spice/acl_rf_path.spice
 
+* KLU, since sp here runs without noise and the extracted window factors far faster with it
+.options klu
+
 .control
 set num_threads=1
 set mumin = 100
