@@ -207,3 +207,76 @@ Figures in this table are from the extracted core (merged netlist) unless a row 
      - S1 has its own vss strap to the substrate ring, and src stays a separate net to its pin. The planted
        layout fault carries S1's strap onto src, and LVS reports src and vss shorted.
      - LVS of acl_core, layout fault
+
+Cases of the review of the drawn core
+-------------------------------------
+
+Figures in this table are from both drawn cells extracted (merged netlists) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R22
+     - A clean clone's CI ended SIGNOFF FAIL, because two fault builds started KLayout together with one
+       TMPDIR, and the kit's PCell library writes and deletes the same file there at every start.
+     - high
+     - Every KLayout run in the Makefile gets a fresh TMPDIR under build/tmp.
+     - three `signoff run ... --only faults` rounds in a row on a clean clone (design notes, "Fault runs")
+   * - R23
+     - te_core's bench held the undrawn match, load, window, sequencer and inductors, so kind analog held the
+       row to the schematic and acl_core.toml ended SIGNOFF OPEN.
+     - high
+     - The core bench holds acl_core alone, with the match, Ls, the load and the window's ends as its own kit
+       devices and L-R pairs of the blocks' values. It reads 0.16 to 0.29 K above the rf bench at the four
+       corners and picks the same trim code. tests/test_core_fixture.py keeps its values equal to the blocks'.
+     - te_core of acl_core.toml, which ends SIGNOFF PASS; the fixture test
+   * - R24
+     - Rrep as 20 series groups of 12 units put the whole 608 uA through every link between groups, so 1 ohm
+       of wiring a link would move both edges by about 5%, unseen by a capacitance-only extraction.
+     - high
+     - Rrep is 12 parallel strings of 20 units with one vdd point and rep at their junction. From the drawn
+       metal and vias, a string has 5.8 to 8.3 ohm of wiring, the ladder 5.5 ohm to ladder_17 and 14.7 ohm to
+       lad, which move edge_high by +0.13% and edge_low by -0.01% of I_T at typ (+0.18% and -0.06% with the
+       high-corner sheet and via resistance).
+     - window_edge_high and edges; the resistance table in the design notes
+   * - R25
+     - Moving Ls into one RF-path file would remove the line that the model bench edits for its current
+       sense, so model_te would fail at every corner and the model fault would be caught by a broken bench.
+     - high
+     - acl_rf_path has a port at the far end of Ls, which acl_top ties to vss and the model bench senses.
+       Every rf, stability, noise_match and edges figure at typ was unchanged by the move.
+     - model_te at every corner; tests/test_model_bench.py on the repository's own files
+   * - R26
+     - Yosys's write_spice on today's wrapper would give a sequencer without supplies or the kit's cell
+       include, so the selftest would not run.
+     - high
+     - Not taken up: the sequencer's netlist still comes from scripts/seq_netlist.py.
+     - selftest, seq_reset
+   * - R27
+     - A per-device Te budget cannot be read on the extracted core, where devices are renumbered.
+     - medium
+     - The budget bench runs with --schematic and groups every device of the top into its contributor. Its
+       shares add up to that run's Te with no remainder (67.9 K at code 0).
+     - `make budget`; the datasheet's budget table
+   * - R28
+     - The window fixture fed lad and clk from ideal sources, and the rep and lad route loads would vanish
+       with the window's own estimates.
+     - low
+     - The window bench takes lad from a copy of the core's bench diode and ladder mirror under its cascode,
+       nbias from that diode, clk through sg13g2_buf_2 and hi and lo into sg13g2_dfrbpq_1 flops. The rep and
+       lad route loads are in acl_top and in the benches that build the top.
+     - window_edge_high of acl_window.toml
+   * - R29
+     - No defect was ever simulated on transistors. Without bench current the comparators tied, and the
+       fault code (7) followed the latches' history.
+     - medium
+     - The window has a bias-presence check that holds lo and clears hi when nbias carries no current. No
+       bench current now ends with fault0 alone, the trim MSB stuck at 0 with fault0, and S1 never closing
+       with fault2, each with pass at 0.
+     - no_bench_current fault on main_typ; `make defects`; the datasheet's defect table

@@ -18,13 +18,15 @@ SUM_RTOL = 1e-6
 # CONTRIBUTORS
 # Instance paths of the schematic top as the budget bench builds it. Every noisy device must match exactly one
 # group, so a device added to a block stops the budget until it is placed here.
-CORE = "xdut.xcore."
+RF_PATH = "xdut.xrf."
+CORE = RF_PATH + "xcore."
+MATCH = RF_PATH + "xmatch."
 GROUPS = [
-    ("lg", "Lg", ["xdut.xmatch.xlg"]),
-    ("ls", "Ls", ["xdut.xls"]),
-    ("llf_rs", "Llf with Rs", ["xdut.xmatch.xllf", "xdut.xmatch.xrs"]),
-    ("cblk", "Cblk", ["xdut.xmatch.xcblk"]),
-    ("cp", "Cp", ["xdut.xmatch.xcp"]),
+    ("lg", "Lg", [MATCH + "xlg"]),
+    ("ls", "Ls", [RF_PATH + "xls"]),
+    ("llf_rs", "Llf with Rs", [MATCH + "xllf", MATCH + "xrs"]),
+    ("cblk", "Cblk", [MATCH + "xcblk"]),
+    ("cp", "Cp", [MATCH + "xcp"]),
     ("ramb_camb", "Ramb and Camb behind the open S2", [CORE + "xramb", CORE + "xcamb"]),
     ("s2", "S2", [CORE + "xs2"]),
     ("s1", "S1", [CORE + "xs1"]),
@@ -166,7 +168,7 @@ def device_noise(names, row, path):
 
 
 def instance(device):
-    """The instance path of a flattened device: n.xdut.xcore.xrb.nr1 is xdut.xcore.xrb."""
+    """The instance path of a flattened device: n.xdut.xrf.xcore.xrb.nr1 is xdut.xrf.xcore.xrb."""
     parts = device.split(".")
     return device if len(parts) == 1 else ".".join(parts[1:-1])
 

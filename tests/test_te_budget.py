@@ -68,8 +68,8 @@ def test_unequal_shares_follow_their_devices_in_either_order():
 
 
 def test_instance_path():
-    assert te_budget.instance("n.xdut.xcore.xrb.nr1") == "xdut.xcore.xrb"
-    assert te_budget.instance("r.xdut.xls.r1") == "xdut.xls"
+    assert te_budget.instance("n.xdut.xrf.xcore.xrb.nr1") == "xdut.xrf.xcore.xrb"
+    assert te_budget.instance("r.xdut.xrf.xls.r1") == "xdut.xrf.xls"
     assert te_budget.instance("rt3") == "rt3"
 
 
@@ -77,7 +77,7 @@ def test_instance_path():
 def test_device_in_no_group_fails():
     completed = run("te_budget_unmatched_raw.txt")
     assert completed.returncode == 1
-    assert "n.xdut.xcore.xmspare.nsg13_lv_nmos" in completed.stderr
+    assert "n.xdut.xrf.xcore.xmspare.nsg13_lv_nmos" in completed.stderr
     assert "share_" not in completed.stdout
 
 
@@ -88,9 +88,9 @@ def test_renumbered_devices_fail():
 
 
 def test_device_in_two_groups_fails():
-    groups = te_budget.GROUPS + [("spare", "spare", ["xdut.xcore.xrb"])]
+    groups = te_budget.GROUPS + [("spare", "spare", ["xdut.xrf.xcore.xrb"])]
     with pytest.raises(ValueError, match="rb, spare"):
-        te_budget.grouped({"n.xdut.xcore.xrb.nr1": 1e-11}, groups)
+        te_budget.grouped({"n.xdut.xrf.xcore.xrb.nr1": 1e-11}, groups)
 
 
 # BAD INPUT
