@@ -130,11 +130,22 @@ The tester runs the self-test with the trim at code 8, the bench current applied
 | fault1 | any cold decision finds the replica above 1.15 of its target current (hi) |
 | fault2 | any ambient decision does not find lo, or finds hi |
 
-pass is 1 only with fault code 0. Without bench current the model asserts neither flag, so fault2 is set
-and the part fails. The transistor circuit was not simulated without bench current. The window compares the replica
-with a ladder copy of the bench current that does not follow the trim, so the replica reads 0.79 of the
-target at code 0 and 1.18 at code 15, and the self-test must run at code 8. In the model, codes 3 to 13 pass on a
-nominal part.
+pass is 1 only with fault code 0. The window compares the replica with a ladder copy of the bench current that
+does not follow the trim, so the replica reads 0.79 of the target at code 0 and 1.18 at code 15, and the
+self-test must run at code 8. In the model, codes 3 to 13 pass on a nominal part.
+
+Each defect below was run through the selftest bench at typ, as a patch on a copy of the project, with both
+drawn cells extracted. The last two are drawing defects and change the layout and the schematic alike.
+
+| Defect | pass | Fault code | Run |
+|---|---|---|---|
+| no bench current (ibias open) | 0 | fault0 (1) | planted fault no_bench_current of the models configuration, on main_typ |
+| trim MSB stuck at 0 inside the core | 0 | fault0 (1) | `make defects` |
+| S1 never closes (gate drop on vss) | 0 | fault2 (4) | `make defects` |
+
+Without bench current the comparators have no input bias, so the window's bias-presence check holds lo high
+and hi low, and such a die latches fault0 alone. The check trips between 0.19 and 0.47 of the nominal bench
+current over the corners. The model does the same below 0.3 of its fitted bench current.
 
 ![Self-test waveform](plots/selftest.png)
 
@@ -144,6 +155,41 @@ The trim sets the core's current to 0.8 + 0.4 code/15 of its nominal, from -21% 
 of the value at code 8. The receiver's calibration picks the code with the best input match. At 27 C and 1.20
 V the best code is 8 at typ, 5 at the slow corners and 9 at fast_cold. Te hardly moves with the code (2.6 to
 4.8 K over the whole range at each corner), so the trim serves the match.
+
+## Noise budget
+
+The budget bench splits the cold state's Te at 1.4 GHz into each element's share from ngspice's noise
+contributions. It runs on the schematic (`make budget`, which is `signoff sim signoff/arl_cold_load.toml
+budget --corner typ --schematic`), where the devices keep their names. The schematic alone trims to code 0,
+so the table gives that code and code 8 (`--at budget_code=8`). The shares add up to the run's Te with no
+remainder.
+
+| Contributor | Code 0, schematic (K) | Code 8, schematic (K) |
+|---|---|---|
+| Lg | 30.69 | 28.74 |
+| Ls | 2.56 | 2.43 |
+| Llf with Rs | 6.00 | 6.39 |
+| Cblk | 0.34 | 0.32 |
+| Ramb and Camb behind the open S2 | 0.55 | 0.59 |
+| S1 and S2 | 0.01 | 0.01 |
+| core (Mcore) | 13.28 | 12.58 |
+| cascode (Mcasc) | 3.13 | 2.92 |
+| Rmid | 3.37 | 3.22 |
+| Rb | 1.44 | 1.43 |
+| replica gate resistor | 1.42 | 1.42 |
+| precharge gates and their inverter | 0.57 | 0.58 |
+| mode buffer | 2.66 | 2.77 |
+| load (Rload, Cdec) | 1.02 | 1.12 |
+| bias network | 0.36 | 0.38 |
+| sequencer (pre output) | 0.43 | 0.42 |
+| Cp, Cgs, Cmid, window | 0.04 | 0.04 |
+| Te | 67.87 | 65.35 |
+
+EXTRACTED_TE_LINE
+
+The cap_cmim model has a series resistor, which is why the capacitors make a little noise. Lg is almost half of
+Te. The mode buffer's last nMOS (2.66 K) reaches the port through the gate capacitance of S1 and S2, and a
+decoupling capacitor on amb or a wider device would cut it. Llf with Rs costs 6 K against the 4 K planned.
 
 ## Real-number model
 
