@@ -455,3 +455,62 @@ nbias (5.3 uA at nominal) pulls the node absent low against a weak pMOS (w = 0.5
 the selftest at typ on the schematic gives pass = 1 and code 0 with the bench current, and pass = 0 with
 fault0 alone (code 1) without it, hi at 0 and lo at vdd through the whole sequence. fault0 is also the true
 reading, since the replica carries no current.
+
+## Drawn window
+
+layout/acl_window.py draws acl_window with the kit's PCells, 268.0 x 133.1 um (35,671 um2). The resistor
+array is 13 x 23 rppd units in a ring of dummies, 375 units with 112 dummies, each dummy with both ends on
+vss so that LVS drops it. The ladder is the centre column, and the string columns come in mirrored pairs, one
+on rows 1 to 20 and one on rows 2 to 21. Ladder units 1 to 17 sit on rows 19 to 3 and units 18 to 23 on rows
+22 to 20 and 0 to 2, which puts the centroid of Rrep and of both taps at the array's centre and both taps at
+one height. The strings start on a vdd bus at the bottom and meet a rep bus at the top, and rep is sensed at
+the bus centre. The preamplifier pairs are ABBA with a dummy at each end and the tail on the pair's axis. Each
+StrongARM is its own mirror image about its clock track, with vss and vdd shields along its whole length.
+rep and each tap reach their preamplifier inputs by paths of 90.8 to 93.9 um that differ by 0.3 um or less
+within a pair.
+
+The StrongARM proved sensitive to unequal loading of its set and reset sides, about 1% of I_T of edge shift
+for each fF of difference between set_b and reset_b. The edges bench at typ, one sample, on each drawing:
+
+| Drawing | edge_low | edge_high | Cause |
+|---|---|---|---|
+| first layout | -14.62% | 14.38% | reset_b track beside amp_plus |
+| inputs shielded by vss | -15.12% | 14.88% | |
+| mirrored track order, every spine west of the comparator | -13.12% | 12.88% | |
+| paired tracks of equal length | -13.62% | 13.38% | set_b 40.3 fF, reset_b 42.4 fF |
+| mirrored spines | -17.12% | 16.88% | vdd shields missing in two channels, set_b 30.0 fF, reset_b 28.0 fF |
+| final | -15.12% | 14.88% | set_b 30.37 fF, reset_b 30.41 fF |
+
+The final drawing moves both edges 0.5% of I_T below the schematic (-14.62% and 15.38%), which is one step of
+the sweep. With every window capacitor removed the edges equal the schematic's, so the shift comes from the
+extracted capacitance. Adding 40 fF to the taps or to rep moved it by 0.1% at most, and its cause is still
+open. q_b carries 28.4 fF against 19.7 fF on q, because only q_b drives an output gate.
+
+## Wiring resistance of Rrep and the ladder
+
+The extraction is capacitance only, so the resistance of the wiring inside Rrep and the ladder was taken
+from the drawing. Sheet and via resistances are the kit's typical values (the ITF file sg13g2_typ.itf under
+libs.tech/parasitics: Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, 9 ohm a Via1 to Via4 cut), which
+Magic's extraction deck repeats. Its high corner is Metal1 0.135, Metal2 to Metal5 0.103 ohm/sq and 20 ohm a
+cut. Each string and the ladder carry 50.7 uA, and a unit is 248 ohm.
+
+| Path | Contributions | Typ | Share of the path |
+|---|---|---|---|
+| each string, vdd point to rep | 19 Metal1 links 0.63, Via1 5 + 5 cuts 3.60, Metal2 links 0.76, vdd bus 0.26 to 1.78, rep bus 0.53 to 1.52 (ohm) | 5.78 to 8.29 ohm, mean 7.25 | 0.146% of 4960 ohm |
+| ladder to ladder_17 | Metal2 feed 3.76, Via1 9 cuts about 1.2, 16 links 0.53 (ohm) | 5.49 ohm | 0.130% of 4216 ohm |
+| ladder to lad | as above, plus two jumps between column ends 3.53 and 5.54, and 4 links 0.13 (ohm) | 14.69 ohm | 0.258% of 5704 ohm |
+
+An edge moves by its tap's share less the strings' share, scaled by the edge's ratio. edge_high moves
+115 x (0.258 - 0.146)% = +0.13% of I_T and edge_low 85 x (0.130 - 0.146)% = -0.01%, and with the high
+corner's values +0.18% and -0.06%, all below the 0.5% that the plan allows. The ladder's jumps were widened and
+given more vias for this, and the spreading resistance in the terminals is an estimate. The vdd and rep port
+vias lie outside the sensed paths, so they move rep and the taps alike.
+
+## Window bench
+
+The window bench holds acl_window alone, as kind analog needs for a row on the drawn block. lad comes from a
+copy of the core's bench diode (37.5 units) and its ladder mirror (38 units under one cascode), nbias from
+that diode at 50 uA, the comparator clock through sg13g2_buf_2, and hi and lo go into sg13g2_dfrbpq_1 flops,
+as in the edges bench, with which it shares benches/edge_sweep.inc. With the core left out, the window bench
+and the edges bench gave the same edges at typ on the schematic (-14.622% and 15.378%), and the ladder's
+current was 0.36% above I_T/12 in both.
