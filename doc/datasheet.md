@@ -248,10 +248,20 @@ on, so the model settles more slowly after pre than the transistors.
 acl_core is drawn by layout/acl_core.py with the kit's PCells: 458.2 x 214.0 um, 98,061 um2. The RF core and
 cascode sit on the west side, Mref and the replica interleaved in one common-centroid row in the centre, the
 bench-current mirror, trim DAC and ladder mirror in a common-centroid array on the east side, and the mode
-switches on the south side. The inductors are outside the core. The kit's DRC and LVS pass, and the core is
-extracted for capacitance.
+switches on the south side. The inductors are outside the core.
 
 ![acl_core layout](acl_core_layout.png)
+
+acl_window is drawn by layout/acl_window.py: 268.0 x 133.1 um, 35,671 um2. Rrep's 12 strings and the ladder are
+interleaved in one rppd array with a ring of dummies in the centre, each preamplifier stands beside it with its
+input pair in ABBA order, and each StrongARM with its latch is mirror-symmetric about its clock track on the
+outer side. The bias-presence check sits above the upper comparator.
+
+![acl_window layout](acl_window_layout.png)
+
+The kit's DRC and LVS pass on both cells, and both are extracted for capacitance. Each extraction is merged
+into one device for each schematic transistor, and the window's couplings below 0.1 fF are moved to ground
+at both ends, because the sparse solver that noise analysis needs slowed down 30 times on them.
 
 ## Sign-off status
 
