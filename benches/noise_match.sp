@@ -1,6 +1,51 @@
 noise_match: Gamma_opt of the cold-state two-port against S11* with the drain load in place, at 1.4 GHz
 .param code=8 vsup={vdd}
 
+* WINDOW ENDS
+* The window's own units at its DC levels, as in the core bench. The extracted window itself needed over
+* 30 minutes a corner here, because its bistable output latches drove the operating points of the trim
+* search through thousands of gmin steps, and the rhigh gate resistor keeps rep and lad off the RF path.
+.subckt window_ends rep lad vdd vss
+XRrep_1_1 vdd rep_string_1_1 vss rppd w=2u l=1.65u b=0
+XRrep_1_2 rep_string_1_1 rep_string_1_2 vss rppd w=2u l=1.65u b=0
+XRrep_1_3 rep_string_1_2 rep_string_1_3 vss rppd w=2u l=1.65u b=0
+XRrep_1_4 rep_string_1_3 rep_string_1_4 vss rppd w=2u l=1.65u b=0
+XRrep_1_5 rep_string_1_4 rep vss rppd w=2u l=1.65u b=0
+XRrep_2_1 vdd rep_string_2_1 vss rppd w=2u l=1.65u b=0
+XRrep_2_2 rep_string_2_1 rep_string_2_2 vss rppd w=2u l=1.65u b=0
+XRrep_2_3 rep_string_2_2 rep_string_2_3 vss rppd w=2u l=1.65u b=0
+XRrep_2_4 rep_string_2_3 rep_string_2_4 vss rppd w=2u l=1.65u b=0
+XRrep_2_5 rep_string_2_4 rep vss rppd w=2u l=1.65u b=0
+XRrep_3_1 vdd rep_string_3_1 vss rppd w=2u l=1.65u b=0
+XRrep_3_2 rep_string_3_1 rep_string_3_2 vss rppd w=2u l=1.65u b=0
+XRrep_3_3 rep_string_3_2 rep_string_3_3 vss rppd w=2u l=1.65u b=0
+XRrep_3_4 rep_string_3_3 rep_string_3_4 vss rppd w=2u l=1.65u b=0
+XRrep_3_5 rep_string_3_4 rep vss rppd w=2u l=1.65u b=0
+XRladder_1 vdd ladder_1 vss rppd w=2u l=1.65u b=0
+XRladder_2 ladder_1 ladder_2 vss rppd w=2u l=1.65u b=0
+XRladder_3 ladder_2 ladder_3 vss rppd w=2u l=1.65u b=0
+XRladder_4 ladder_3 ladder_4 vss rppd w=2u l=1.65u b=0
+XRladder_5 ladder_4 ladder_5 vss rppd w=2u l=1.65u b=0
+XRladder_6 ladder_5 ladder_6 vss rppd w=2u l=1.65u b=0
+XRladder_7 ladder_6 ladder_7 vss rppd w=2u l=1.65u b=0
+XRladder_8 ladder_7 ladder_8 vss rppd w=2u l=1.65u b=0
+XRladder_9 ladder_8 ladder_9 vss rppd w=2u l=1.65u b=0
+XRladder_10 ladder_9 ladder_10 vss rppd w=2u l=1.65u b=0
+XRladder_11 ladder_10 ladder_11 vss rppd w=2u l=1.65u b=0
+XRladder_12 ladder_11 ladder_12 vss rppd w=2u l=1.65u b=0
+XRladder_13 ladder_12 ladder_13 vss rppd w=2u l=1.65u b=0
+XRladder_14 ladder_13 ladder_14 vss rppd w=2u l=1.65u b=0
+XRladder_15 ladder_14 ladder_15 vss rppd w=2u l=1.65u b=0
+XRladder_16 ladder_15 ladder_16 vss rppd w=2u l=1.65u b=0
+XRladder_17 ladder_16 ladder_17 vss rppd w=2u l=1.65u b=0
+XRladder_18 ladder_17 ladder_18 vss rppd w=2u l=1.65u b=0
+XRladder_19 ladder_18 ladder_19 vss rppd w=2u l=1.65u b=0
+XRladder_20 ladder_19 ladder_20 vss rppd w=2u l=1.65u b=0
+XRladder_21 ladder_20 ladder_21 vss rppd w=2u l=1.65u b=0
+XRladder_22 ladder_21 ladder_22 vss rppd w=2u l=1.65u b=0
+XRladder_23 ladder_22 lad vss rppd w=2u l=1.65u b=0
+.ends window_ends
+
 * SUPPLIES AND PINS
 Vdd vdd 0 {vsup}
 Vib vib 0 {vsup}
@@ -19,12 +64,11 @@ Rt3 t3 trim3 1k
 Vcold vc 0 {vsup}
 Rcold vc cold 1k
 Vpre pre 0 0
-Vclk clk 0 0
 
 * TWO-PORT WITH PORT 2 AT THE DRAIN
 * The sequencer is left out and its outputs are held by sources (cold state, no precharge, clock stopped).
 Xrf_a rfin_a gate_a src_a drain_a ibias_a trim0 trim1 trim2 trim3 cold pre rep_a lad_a nbias_a 0 vdd 0 acl_rf_path
-Xwindow_a rep_a lad_a nbias_a clk vdd 0 hi_a lo_a acl_window
+Xends_a rep_a lad_a vdd 0 window_ends
 Cwire_rep_a rep_a 0 15f
 Cwire_lad_a lad_a 0 15f
 V1 rfin_a 0 dc 0 ac 0 portnum 1 z0 50
@@ -36,7 +80,7 @@ V2 drain_a 0 dc {vsup} ac 0 portnum 2 z0 50
 Xrf_b rfin_b gate_b src_b drain_b ibias_b trim0 trim1 trim2 trim3 cold pre rep_b lad_b nbias_b 0 vdd 0 acl_rf_path
 Vsense_b vdd vdd_b 0
 Xload_b drain_b vdd_b 0 acl_load
-Xwindow_b rep_b lad_b nbias_b clk vdd 0 hi_b lo_b acl_window
+Xends_b rep_b lad_b vdd 0 window_ends
 Cwire_rep_b rep_b 0 15f
 Cwire_lad_b lad_b 0 15f
 Rterm_b rfin_b 0 50
