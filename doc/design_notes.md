@@ -514,3 +514,22 @@ that diode at 50 uA, the comparator clock through sg13g2_buf_2, and hi and lo go
 as in the edges bench, with which it shares benches/edge_sweep.inc. With the core left out, the window bench
 and the edges bench gave the same edges at typ on the schematic (-14.622% and 15.378%), and the ladder's
 current was 0.36% above I_T/12 in both.
+
+## noise_match stalled on the extracted window
+
+The first CI run with both cells drawn stopped nowhere but did not finish. noise_match, which holds two
+copies of the RF path with two windows, took 104 s at typ and 685 s at fast_cold, and after 14 and 17 CPU
+minutes at slow_hot and slow_cold it had searched only 5 of its 16 codes. Its operating points ran through
+thousands of gmin steps, because the window's output latches are bistable with the clock stopped, and the
+sparse solver is slow on the extracted window (see above). The rf and supply benches, which hold the same
+window behind the sequencer, took 5 to 6 minutes a corner.
+
+noise_match now ends rep and lad with the window's own rppd units at their DC levels, as the core bench does,
+and holds no window. At the four corners it then took 17 s in all, with the same trim codes and
+abs(Gamma_opt - S11*) of 0.0843 at typ against 0.0844, and 0.081 to 0.087 over the corners as before. Its row
+is a stretch row, and the rhigh gate resistor keeps rep and lad off the RF path (the core bench, ended the
+same way, reads Te within 0.3 K of the rf bench).
+
+The model bench's operating points suffer from the same latches: in that CI run idd_error_pct was 11.8% at
+fast_cold, against 3.5 to 4.3% at the other corners. The figure has no row, and the fix is the one named under
+"One RF path".
