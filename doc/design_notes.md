@@ -517,9 +517,10 @@ current was 0.36% above I_T/12 in both.
 
 ## noise_match stalled on the extracted window
 
-The first CI run with both cells drawn stopped nowhere but did not finish. noise_match, which holds two
-copies of the RF path with two windows, took 104 s at typ and 685 s at fast_cold, and after 14 and 17 CPU
-minutes at slow_hot and slow_cold it had searched only 5 of its 16 codes. Its operating points ran through
+The first CI run with both cells drawn (commit 358aa67) was stopped, because noise_match would have run
+past its time-out. That bench holds two copies of the RF path with two windows. It took 104 s at typ and
+685 s at fast_cold, and after 14 and 17 CPU minutes at slow_hot and slow_cold it had searched only 5 of its 16
+codes. Its operating points ran through
 thousands of gmin steps, because the window's output latches are bistable with the clock stopped, and the
 sparse solver is slow on the extracted window (see above). The rf and supply benches, which hold the same
 window behind the sequencer, took 5 to 6 minutes a corner.
