@@ -18,57 +18,56 @@ production tester.
 
 ## Results
 
-The datasheet (doc/datasheet.md) has the pins, operating conditions, self-test procedure, trim, the real-number
-model and its use in a chip simulation, every row with its schematic, extracted and model figures, and the
-main curves.
+The datasheet (doc/datasheet.md) has the pins, operating conditions, self-test procedure and its defect table,
+trim, the noise budget, the real-number model and its use in a chip simulation, every row with its schematic,
+extracted and model figures, and the main curves.
 
-The core (acl_core) is drawn and extracted, and every row of the sign-off is judged with its extracted
-netlist. The other blocks are schematics with estimated wire loads.
+Both drawn cells, acl_core and acl_window, are extracted, and every row of the sign-off is judged with their
+extracted netlists. The other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner |
 |---|---|---|---|---|
-| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.2 K (code 8) | 87.7 K (slow_hot) |
+| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.1 K (code 8) | 87.7 K (slow_hot) |
 | s11_cold, worst in band after trim | -12 dB | -18.4 dB | -26.3 dB | -25.8 dB (slow_hot) |
 | s11_ambient, worst in band | -12 dB | -27.6 dB | -27.5 dB | -24.2 dB (fast_cold) |
 | mu, 0.1 to 10 GHz, every code | above 1 | 1.162 | 1.082 | 1.069 (slow_cold) |
 | gamma_in with the load, 0.1 to 10 GHz | below 1 | 0.968 | 0.938 | 0.943 (slow_cold) |
 | te_supply, 1.08 to 1.32 V at 27 C | 20 K | 1.49 K | 1.41 K | (typ only) |
-| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 12.3 to 18.9% | (typ only) |
-| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -18.4 to -10.9% | (typ only) |
-| idd, largest state | 14 mA | 9.01 mA | 9.00 mA | (typ only; 8.74 to 9.20 mA over the corners) |
+| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 11.8 to 18.4% | (typ only) |
+| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -17.4 to -12.8% | (typ only) |
+| idd, largest state | 14 mA | 9.01 mA | 9.01 mA | (typ only; 8.75 to 9.22 mA over the corners) |
 | main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner |
-| te_core, the rf bench of signoff/acl_core.toml (pending, see below) | 210 K | | 74.2 K | 87.7 K (slow_hot) |
 | model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.78 K (slow_cold) |
 | seq_bench and seq_reset, sequencer around the model | 0 | | 0 and 0 | (no corner) |
 | flow_setup, flow_hold, flow_route, routed sequencer | 0 ns, 0 ns, 0 | | 0.98 ns, 0.12 ns, 0 | (slow and fast, 5% derate) |
+| te_core, core bench of signoff/acl_core.toml | 210 K | 68.9 K (code 0) | 74.4 K (code 8) | 87.8 K (slow_hot) |
+| window_edge_high, window bench of signoff/acl_window.toml, mean and 3 sigma of 30 samples | 7 to 23% | 11.6 to 19.2% | 11.7 to 18.9% | (typ only) |
 
 | Reported figure | Extracted, typ | Extracted, range over the corners |
 |---|---|---|
 | abs(Gamma_opt - S11*) at 1.4 GHz (stretch row, at most 0.10) | 0.084 | 0.081 to 0.087 |
 | Te of the ambient state less its physical temperature | 0.92 K | 0.66 to 1.54 K |
-| upper self-test margin (edge_high - rep_error), 30 samples | 15.7%, 6.4 sigma | |
-| lower self-test margin (rep_error - edge_low), 30 samples | 14.5%, 5.1 sigma | |
-| replica error against the target current, 30 samples | -0.1%, sigma 2.2% | |
+| upper self-test margin (edge_high - rep_error), 30 samples | 14.8%, 4.2 sigma | |
+| lower self-test margin (rep_error - edge_low), 30 samples | 15.4%, 4.6 sigma | |
+| replica error against the target current, 30 samples | +0.25%, sigma 3.4% | |
 | trim code found at 27 C and 1.20 V | 8 | 5 to 9 |
 | core area (acl_core.area_um2) | 98,061 um2 | |
+| window area (acl_window.area_um2) | 35,671 um2 | |
 
-The extracted figures come from `signoff sim signoff/arl_cold_load.toml rf stability noise_match --corner
-typ,slow_hot,slow_cold,fast_cold`, `... supply --corner typ`, `... edges --corner typ` (30 samples) and
-`... selftest --corner typ,slow_hot,slow_cold,fast_cold` on the circuit of commit ea34973, which later commits
-have not changed, and the schematic figures from the same commands at typ with `--schematic`. The CI run of
-commit 639f10b gave the same extracted figures, and the model, sequencer and flow figures come from it. The match is tuned for the drawn core, so the
-schematic alone trims to code 0. The self-test margins at slow_cold and fast_cold, and the crossings of the
-ranges, are in doc/crossings.md. Open items are listed by `signoff run` and in signoff/pending.
-
-The te_core row of signoff/acl_core.toml is listed in signoff/pending with a 'tool:' reason. Its Te is met,
-but the sign-off tool judges a row of kind analog as met on the schematic, and fails it, whenever its bench
-holds a cell that is not drawn, and the rf bench holds the match, load, window, sequencer and inductors,
-which stay schematic by design. Row te of signoff/arl_cold_load.toml judges the same bench on the same
-extracted core at every corner.
+The extracted figures come from the CI run of commit 2cd90e3 (`.ci/run` on a clean clone, which runs `signoff
+run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml). The schematic figures
+come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit db616d7, whose circuits are those of
+2cd90e3, except window_edge_high, which was run on the window's schematic of commit be6c27f, before its
+bias-presence check and output gates were added. The match is tuned for the drawn core, so the schematic
+alone trims to code 0. The self-test margins at slow_cold and fast_cold, and the crossings of the ranges, are
+in doc/crossings.md and predate the drawn window. Open items are listed by `signoff run` and in
+signoff/pending, which is empty.
 
 ![acl_core layout](doc/acl_core_layout.png)
 
-The layout picture is made by `make layout-png` from the GDS that `make layout` writes.
+![acl_window layout](doc/acl_window_layout.png)
+
+The layout pictures are made by `make layout-png` from the GDS that `make layout` writes.
 
 ## Blocks
 

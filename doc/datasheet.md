@@ -51,51 +51,58 @@ The core follows mode whenever the self-test is not running, also under reset an
 ## Performance
 
 The sign-off corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 70 C, wcs passives), slow_cold (ss,
-1.08 V, 0 C, wcs) and fast_cold (ff, 1.32 V, 0 C, bcs). acl_core is drawn, and the extracted figures use its
-extraction (capacitance only, one device for each schematic transistor) with the other blocks as schematics
-with estimated wire loads.
+1.08 V, 0 C, wcs) and fast_cold (ff, 1.32 V, 0 C, bcs). acl_core and acl_window are drawn, and the extracted
+figures use their extractions (capacitance only, one device for each schematic transistor) with the other
+blocks as schematics with estimated wire loads.
 
-Every extracted and model figure below comes from one CI run (`.ci/run` on a clean clone of commit 639f10b,
-which ran `signoff run signoff/arl_cold_load.toml` to SIGNOFF PASS). The schematic figures come from `signoff
-sim signoff/arl_cold_load.toml BENCH --corner typ --schematic` on the circuit of commit ea34973, which later
-commits have not changed. The match is tuned for the extracted core, so the schematic alone trims to code 0.
-The model figures are the model's outputs with the parameters that the model bench fitted at each corner, at
-code 8 and the corner's own supply and temperature, and they are given at 1.4 GHz, where the rows take the
-worst over the band.
+The extracted figures come from the CI run of commit 2cd90e3 (`.ci/run` on a clean clone, which ran `signoff
+run` on each configuration to SIGNOFF PASS). The schematic figures come from `signoff sim CONFIG BENCH
+--corner typ --schematic` on commit db616d7, whose circuits are those of 2cd90e3, and window_edge_high's from
+the window's schematic of commit be6c27f, before its bias-presence check was added. The match is tuned for
+the extracted core, so the schematic alone trims to code 0. The model figures and the plots below come from
+the earlier CI run of commit 639f10b, before the window was drawn, with the model parameter files of that run
+(model/params). The model figures are the model's outputs with those parameters at code 8 and the corner's own
+supply and temperature, and they are given at 1.4 GHz, where the rows take the worst over the band.
 
 | Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner | Model, typ (worst corner) |
 |---|---|---|---|---|---|
-| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.2 K (code 8) | 87.7 K (slow_hot) | 73.4 K at 1.4 GHz (85.6 K, slow_hot) |
+| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.1 K (code 8) | 87.7 K (slow_hot) | 73.4 K at 1.4 GHz (85.6 K, slow_hot) |
 | s11_cold, worst in band after trim | -12 dB | -18.4 dB | -26.3 dB | -25.8 dB (slow_hot) | -35.8 dB at 1.4 GHz (-35.6 dB, slow_hot) |
 | s11_ambient, worst in band | -12 dB | -27.6 dB | -27.5 dB | -24.2 dB (fast_cold) | -31.8 dB at 1.4 GHz (-27.8 dB, fast_cold) |
 | mu, 0.1 to 10 GHz, every code | above 1 | 1.162 | 1.082 | 1.069 (slow_cold) | not modelled |
 | gamma_in with the load, 0.1 to 10 GHz, every code | below 1 | 0.968 | 0.938 | 0.943 (slow_cold) | not modelled |
 | te_supply, 1.08 to 1.32 V at 27 C | 20 K | 1.49 K | 1.41 K | typ only | |
-| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 12.3 to 18.9% | typ only | edge at 15% |
-| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -18.4 to -10.9% | typ only | edge at -15% |
-| idd, largest state | 14 mA | 9.01 mA | 9.00 mA | typ only (8.74 to 9.20 mA over the corners) | 8.97 mA, analog part (9.17 mA, fast_cold) |
+| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 11.8 to 18.4% | typ only | edge at 15% |
+| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -17.4 to -12.8% | typ only | edge at -15% |
+| idd, largest state | 14 mA | 9.01 mA | 9.01 mA | typ only (8.75 to 9.22 mA over the corners) | 8.97 mA, analog part (9.17 mA, fast_cold) |
 | main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner | |
-| model_te, model Te less transistor Te at code 10 | 15 K | | | 0.78 K (slow_cold) | 0.04 K at typ |
-| seq_bench, failures around the model | 0 | | | 0 (RTL and gates, no corner) | |
-| seq_reset, unknown outputs under reset | 0 | | | 0 (Icarus, no corner) | |
-| flow_setup, worst of slow and fast with a 5% derate | 0 ns or more | | | 0.98 ns (routed) | |
-| flow_hold, worst of slow and fast with a 5% derate | 0 ns or more | | | 0.12 ns (routed) | |
-| flow_route, router violations | 0 | | | 0 (routed) | |
-| te_core, rf bench of signoff/acl_core.toml | 210 K | | 74.2 K | 87.7 K (slow_hot), pending as a tool item | |
+| model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.78 K (slow_cold) | |
+| seq_bench, failures around the model | 0 | | 0 (RTL and gates, no corner) | | |
+| seq_reset, unknown outputs under reset | 0 | | 0 (Icarus, no corner) | | |
+| flow_setup, worst of slow and fast with a 5% derate | 0 ns or more | | 0.98 ns (routed) | | |
+| flow_hold, worst of slow and fast with a 5% derate | 0 ns or more | | 0.12 ns (routed) | | |
+| flow_route, router violations | 0 | | 0 (routed) | | |
+| te_core, core bench of signoff/acl_core.toml | 210 K | 68.9 K (code 0) | 74.4 K (code 8) | 87.8 K (slow_hot) | |
+| window_edge_high, window bench of signoff/acl_window.toml, 30 samples | 7 to 23% | 11.6 to 19.2% | 11.7 to 18.9% | typ only | |
 
 | Reported figure | Extracted, typ | Extracted over the corners |
 |---|---|---|
 | abs(Gamma_opt - S11*) at 1.4 GHz (stretch row, at most 0.10) | 0.084 | 0.081 to 0.087 |
 | Te of the ambient state less its physical temperature | 0.92 K | 0.66 to 1.54 K (slow_hot) |
-| upper self-test margin (edge_high - rep_error), 30 samples | 15.7%, 6.4 sigma | 5.9 and 6.3 sigma at slow_cold and fast_cold (outside CI) |
-| lower self-test margin (rep_error - edge_low), 30 samples | 14.5%, 5.1 sigma | 5.2 and 4.7 sigma at slow_cold and fast_cold (outside CI) |
+| upper self-test margin (edge_high - rep_error), 30 samples | 14.8%, 4.2 sigma | |
+| lower self-test margin (rep_error - edge_low), 30 samples | 15.4%, 4.6 sigma | |
+| replica error against the target current, 30 samples | +0.25%, sigma 3.4% | |
 | trim code found at 27 C and 1.20 V | 8 | 5 (slow corners) to 9 (fast_cold) |
-| supply current in the self-test, cold state | 9.00 mA | 8.74 (slow_cold) to 9.20 mA (fast_cold) |
+| supply current in the self-test, cold state | 9.01 mA | 8.75 to 9.22 mA |
 | core area (acl_core.area_um2) | 98,061 um2 | |
+| window area (acl_window.area_um2) | 35,671 um2 | |
 
 The self-test margins at slow_cold and fast_cold, and the crossings of the supply, temperature and passive
-ranges, are recorded in doc/crossings.md. The plots below are made by scripts/datasheet_plots.py from the
-output files of the same CI run.
+ranges, are recorded in doc/crossings.md and were run before the window was drawn. The mismatch samples of the
+CI run of 2cd90e3 give the replica a sigma of 3.4%, against 2.2% in the run of 639f10b. The two runs draw
+different samples, since devices were added to the benches, and the cause of the larger sigma was not looked
+into. The plots below are made by scripts/datasheet_plots.py from the output
+files of the CI run of 639f10b.
 
 ![Te over the band at the four corners](plots/te_band.png)
 
@@ -185,7 +192,9 @@ remainder.
 | Cp, Cgs, Cmid, window | 0.04 | 0.04 |
 | Te | 67.87 | 65.35 |
 
-EXTRACTED_TE_LINE
+On the extracted core at code 8 the rf bench gives 73.0 K at 1.4 GHz at typ (te_1g4_k of the CI run of
+2cd90e3), 7.6 K above the schematic at code 8. The budget cannot be split on the extracted netlists, whose
+devices signoff renumbers.
 
 The cap_cmim model has a series resistor, which is why the capacitors make a little noise. Lg is almost half of
 Te. The mode buffer's last nMOS (2.66 K) reaches the port through the gate capacitance of S1 and S2, and a
@@ -265,11 +274,9 @@ at both ends, because the sparse solver that noise analysis needs slowed down 30
 
 ## Sign-off status
 
-Both configurations pass their DRC, LVS, extraction and fault checks in the CI run above. signoff/arl_cold_load.toml
-ends SIGNOFF PASS. signoff/acl_core.toml ends SIGNOFF OPEN on one item of signoff/pending: the te_core row is
-met (74.2 K at typ, 87.7 K at slow_hot), but the sign-off tool judges a row of kind analog as met on the
-schematic whenever its bench holds a cell that is not drawn, and the rf bench holds the match, load, window,
-sequencer and inductors, which stay schematic by design. Row te of signoff/arl_cold_load.toml judges the same
-bench on the same extracted core at every corner. The planted faults (a layout slip in S1's source, Ramb at
-half width in the schematic and the drawing, the trim DAC's fixed units on the MSB's node, and a sequencer
-that ignores hi in the ambient state) are each caught.
+signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml each end SIGNOFF PASS in the CI
+run of 2cd90e3, and signoff/pending is empty. The kit's DRC and LVS pass on both drawn cells. The planted faults
+are each caught: a layout slip in S1's source (LVS of acl_core), a missing Via1 on one Rrep string (LVS of
+acl_window), Ramb at half width in the schematic and the drawing (s11_ambient), the trim DAC's fixed units on
+the MSB's node (model_te), a sequencer that ignores hi in the ambient state (seq_bench), and an open ibias pin
+(main_typ).

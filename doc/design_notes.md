@@ -534,3 +534,22 @@ same way, reads Te within 0.3 K of the rf bench).
 The model bench's operating points suffer from the same latches: in that CI run idd_error_pct was 11.8% at
 fast_cold, against 3.5 to 4.3% at the other corners. The figure has no row, and the fix is the one named under
 "One RF path".
+
+## Fault runs
+
+`signoff run CONFIG --only faults` was run on clean clones, each after `make seq layout extract`, while other
+runs shared the machine:
+
+| Round | Commit | acl_core (S1 source on src) | acl_window (missing Rrep via) | arl_cold_load (four faults) |
+|---|---|---|---|---|
+| 1 | 358aa67 | caught, 13 s | caught, 6 s | stopped before its end |
+| 2 | f5f09de | caught, 16 s | caught, 6 s | stopped before its end |
+| 3 | 2cd90e3 | caught, 11 s | caught, 6 s | stopped before its end |
+
+The two layout faults build their GDS with KLayout side by side with the other fault builds, and each was
+caught in every round. For arl_cold_load, `--only faults` first runs every row of the configuration on the
+clean copy, with a quarter of the cores, and only then judges the faults. Rounds 1 and 2 reached noise_match,
+which stalled on the extracted window (see "noise_match stalled on the extracted window"), and all three were
+stopped to leave the machine to the CI runs. arl_cold_load's four faults (ramb_half_width,
+fault2_ignores_hi, dac_fixed_units_on_msb, no_bench_current) were judged in the full CI run of 2cd90e3 below,
+once. So three rounds in a row were run for the two layout faults only.
