@@ -548,8 +548,8 @@ runs shared the machine:
 
 The two layout faults build their GDS with KLayout side by side with the other fault builds, and each was
 caught in every round. For arl_cold_load, `--only faults` first runs every row of the configuration on the
-clean copy, with a quarter of the cores, and only then judges the faults. Rounds 1 and 2 reached noise_match,
-which stalled on the extracted window (see "noise_match stalled on the extracted window"), and all three were
-stopped to leave the machine to the CI runs. arl_cold_load's four faults (ramb_half_width,
-fault2_ignores_hi, dac_fixed_units_on_msb, no_bench_current) were judged in the full CI run of 2cd90e3 below,
-once. So three rounds in a row were run for the two layout faults only.
+clean copy and only then judges the faults, which took more than 30 minutes a round on the shared machine.
+Rounds 1 and 2 were on commits whose noise_match stalls at the slow corners (see "noise_match stalled on the
+extracted window"), and all three rounds were stopped to leave the machine to the CI runs. arl_cold_load's
+four faults (ramb_half_width, fault2_ignores_hi, dac_fixed_units_on_msb, no_bench_current) were judged in the
+full CI run of 2cd90e3 below, once. So three rounds in a row were run for the two layout faults only.
