@@ -74,14 +74,19 @@ transient is 1.24 us and the selftest takes 5.7 to 6.7 CPU minutes a corner (sch
 
 ## CI run time
 
-A clean clone of commit 639f10b, with the model, the sequencer's flow and all four faults, run as `time
-.ci/run` with an empty HOME on 8 cores, took 1,397 s of wall time and 116.1 CPU minutes (114.8 user, 1.3
-system). acl_core.toml took 222 s and arl_cold_load.toml 1,146 s, of which the spec rows took 777 s and the
-three faults 368 s. Nothing else ran on the machine then. On 2 cores the same CPU time comes to about 58
-minutes, inside the 120 that a CI run may take.
+A clean clone of commit 2cd90e3, with both cells drawn and six planted faults, run as `time .ci/run` with an
+empty HOME on 8 cores, took 1,807 s of wall time and 152.3 CPU minutes (151.0 user, 1.3 system), so about
+2 minutes over the 150 that CI aims at. acl_core.toml took 17 s, acl_window.toml 230 s (its 30 window samples
+at about a minute each) and arl_cold_load.toml 1,530 s, of which the rows took 1,116 s and the four faults
+413 s. A fault round of arl_cold_load ran beside it at the lowest priority for its first 25 minutes. On
+2 cores the same CPU time comes to about 76 minutes, inside the 120 that a CI run may take.
 
-An earlier run of commit c8e7fa6, before the model and the flow, took 1,276 s and 102.8 CPU minutes while
-other jobs shared the machine.
+The earlier tally, of commit 639f10b with only the core drawn, was 1,397 s and 116.1 CPU minutes. The
+largest additions are the window's 30 samples, the extracted window in the rf, supply and model benches, whose
+operating points pass through gmin stepping on its bistable latches, and the open-bias fault's selftest. KLU
+in the selftest, stability, edges and window benches took back about 3 minutes a selftest and 1.5 a stability
+run. Settling the latches before each operating point of the rf, supply and model benches is the next
+saving.
 
 ## Self-test failed at fast_cold: trim DAC drain voltage
 
