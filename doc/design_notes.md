@@ -78,7 +78,7 @@ A clean clone of commit 2cd90e3, with both cells drawn and six planted faults, r
 empty HOME on 8 cores, took 1,807 s of wall time and 152.3 CPU minutes (151.0 user, 1.3 system), so about
 2 minutes over the 150 that CI aims at. acl_core.toml took 17 s, acl_window.toml 230 s (its 30 window samples
 at about a minute each) and arl_cold_load.toml 1,530 s, of which the rows took 1,116 s and the four faults
-413 s. A fault round of arl_cold_load ran beside it at the lowest priority for its first 25 minutes. On
+413 s. A fault round of arl_cold_load ran beside it at the lowest priority for most of its run. On
 2 cores the same CPU time comes to about 76 minutes, inside the 120 that a CI run may take.
 
 The earlier tally, of commit 639f10b with only the core drawn, was 1,397 s and 116.1 CPU minutes. The
