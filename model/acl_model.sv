@@ -158,8 +158,9 @@ module acl_model #(
 
   // WINDOW
   // The comparators decide on the rising clk_cmp edge and their latches hold the result. I_T is the
-  // ladder's current, which does not follow the trim. The window's bias check trips between 0.19 and 0.47
-  // of the nominal bench current over the corners, and below it holds lo high and hi low.
+  // ladder's current, which does not follow the trim. From its sense (4/37.5 of ibias) against its pull-up
+  // (1.0 to 2.5 uA), the window's bias check should trip between about 0.19 and 0.47 of the nominal bench
+  // current over the corners, and below it holds lo high and hi low.
   real decided;
   logic bias_missing;
 

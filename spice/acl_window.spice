@@ -367,7 +367,7 @@ XMlow_gate_n low_bottom present vss vss sg13_lv_nmos w=1u l=0.13u
 * history. absent rises when nbias carries no current, so the window reads "below the low edge" in both
 * states and the sequencer latches fault0 alone.
 XMbias_sense absent nbias vss vss sg13_lv_nmos w=8u l=2u ng=8  ; 4 units, 5.3 uA at nominal bias
-XMbias_pullup absent vss vdd vdd sg13_lv_pmos w=0.5u l=10u  ; 1.0 to 2.5 uA, so absent trips below about 40% of the bench current
+XMbias_pullup absent vss vdd vdd sg13_lv_pmos w=0.5u l=10u  ; 1.0 to 2.5 uA over the corners
 XMpresent_n present absent vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpresent_p present absent vdd vdd sg13_lv_pmos w=1u l=0.13u
 

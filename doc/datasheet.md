@@ -151,8 +151,9 @@ drawn cells extracted. The last two are drawing defects and change the layout an
 | S1 never closes (gate drop on vss) | 0 | fault2 (4) | `make defects` |
 
 Without bench current the comparators have no input bias, so the window's bias-presence check holds lo high
-and hi low, and such a die latches fault0 alone. The check trips between 0.19 and 0.47 of the nominal bench
-current over the corners. The model does the same below 0.3 of its fitted bench current.
+and hi low, and such a die latches fault0 alone. From its sense ratio and the pull-up's current, the check
+should trip between about 0.19 and 0.47 of the nominal bench current over the corners (estimated, not swept).
+The model does the same below 0.3 of its fitted bench current.
 
 ![Self-test waveform](plots/selftest.png)
 
