@@ -30,6 +30,11 @@ Iin 0 rfin dc 0 ac 1
 Btemp tsense 0 v=temper
 Rtemp tsense 0 1k
 
+* Every operating point of the top with the extracted window has ended in gmin stepping, after a plain
+* Newton attempt that failed, so that attempt is skipped: the same point, about 2 s sooner each.
+* KLU would be faster still but breaks .noise.
+.options noopiter
+
 .control
 set num_threads=1
 op

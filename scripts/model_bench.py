@@ -164,7 +164,7 @@ def analog_top(root=ROOT):
     return definition + [""] + body
 
 
-def deck_head(title, settings):
+def deck_head(title, settings, options):
     return [
         title,
         f".include {settings['SIGNOFF_HEADER']}",
@@ -203,6 +203,7 @@ def deck_head(title, settings):
         "Rterm rfin 0 50 noisy=0",
         "Iin 0 rfin dc 0 ac 1",
         "",
+        *options,
         ".control",
         "set num_threads=1",
     ]
@@ -250,8 +251,16 @@ def settle_lines(tag, vdd, pre, stop_ns, to_ambient=False):
     ]
 
 
-def write_deck(path, title, settings, body):
-    lines = deck_head(title, settings) + body + ["quit", ".endc", ".end"]
+# Every operating point here has ended in gmin stepping after a plain Newton attempt that failed, so the
+# point decks skip that attempt. KLU breaks .noise, so only the settling deck, which has no noise analysis,
+# runs on it: the extracted window's ambient settling took 455 s on the default solver at slow_hot and 5 s
+# on KLU.
+POINT_OPTIONS = [".options noopiter"]
+SETTLE_OPTIONS = [".options klu"]
+
+
+def write_deck(path, title, settings, body, options=()):
+    lines = deck_head(title, settings, list(options)) + body + ["quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -381,13 +390,17 @@ def main():
     for tag, (code, supply) in zip(tags, points):
         body += point_lines(tag, code, supply, cold=True)
     body += point_lines("fit_ambient", 8, vdd, cold=False)
-    body += settle_lines("settle", vdd, pre=False, stop_ns=SETTLE_STOP_NS)
-    body += settle_lines("settle_pre", vdd, pre=True, stop_ns=SETTLE_PRE_STOP_NS)
-    body += settle_lines("settle_amb", vdd, pre=False, stop_ns=SETTLE_AMB_STOP_NS, to_ambient=True)
     fit_deck = folder / "model_fit.sp"
-    write_deck(fit_deck, "model bench: cold-state points, ambient point and gate settling for the fit",
-               settings, body)
+    write_deck(fit_deck, "model bench: cold-state points and ambient point for the fit", settings, body,
+               POINT_OPTIONS)
     text = run_ngspice(fit_deck)
+    settle_deck = folder / "model_settle.sp"
+    write_deck(settle_deck, "model bench: gate settling for the fit", settings,
+               settle_lines("settle", vdd, pre=False, stop_ns=SETTLE_STOP_NS)
+               + settle_lines("settle_pre", vdd, pre=True, stop_ns=SETTLE_PRE_STOP_NS)
+               + settle_lines("settle_amb", vdd, pre=False, stop_ns=SETTLE_AMB_STOP_NS, to_ambient=True),
+               SETTLE_OPTIONS)
+    run_ngspice(settle_deck)
 
     cold = []
     for tag, (code, supply) in zip(tags, points):
@@ -407,7 +420,7 @@ def main():
     check_deck = folder / "model_check.sp"
     write_deck(check_deck, "model bench: transistor answer at the test point", settings,
                point_lines("check_cold", TEST_CODE, test_vdd, cold=True)
-               + point_lines("check_ambient", TEST_CODE, test_vdd, cold=False))
+               + point_lines("check_ambient", TEST_CODE, test_vdd, cold=False), POINT_OPTIONS)
     text = run_ngspice(check_deck)
     transistor = {state: state_figures(text, folder, f"check_{state}", check_deck.name)
                   for state in ("cold", "ambient")}

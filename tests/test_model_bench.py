@@ -133,3 +133,17 @@ def test_fails_without_the_sequencer(copy):
     edit(top, line, "")
     with pytest.raises(model_bench.BenchFault, match="0 sequencers"):
         model_bench.analog_top(copy)
+
+
+def test_only_the_settling_deck_runs_on_klu(tmp_path):
+    # KLU breaks .noise, so a deck with a noise analysis must stay on the default solver
+    point = tmp_path / "point.sp"
+    model_bench.write_deck(point, "points", SETTINGS, model_bench.point_lines("p", 8, 1.2, cold=True),
+                           model_bench.POINT_OPTIONS)
+    settle = tmp_path / "settle.sp"
+    model_bench.write_deck(settle, "settling", SETTINGS, model_bench.settle_lines("s", 1.2, False, 100),
+                           model_bench.SETTLE_OPTIONS)
+    point_text, settle_text = point.read_text().lower(), settle.read_text().lower()
+    assert "\nnoise " in point_text and "klu" not in point_text
+    assert "\ntran " in settle_text and "\nnoise " not in settle_text
+    assert "klu" in settle_text.split(".control")[0]

@@ -88,6 +88,31 @@ in the selftest, stability, edges and window benches took back about 3 minutes a
 run. Settling the latches before each operating point of the rf, supply and model benches is the next
 saving.
 
+## Solver time of the operating points and the model's settling
+
+The CI run of 2cd90e3 took 152.3 CPU minutes, 2 over the aim. The run folders of that run put the model bench
+at slow_hot at 668 s against 69 s at typ, and the rf bench at about 200 s a corner. Runs on copies of those
+decks, one ngspice thread each:
+
+- The model bench's settling transient to the ambient state at slow_hot took 455 s on the default sparse
+  solver and 4.9 s on KLU. The three settling transients now run in a deck of their own on KLU
+  (model_settle.sp); the cold-state and ambient points stay on the default solver, as KLU breaks .noise.
+- Every operating point of the top with the extracted window ends in dynamic gmin stepping after a plain
+  Newton attempt of 100 iterations that fails (with itl1 = 1000 the point took twice as long and still
+  ended in gmin stepping). `.options noopiter` skips that attempt: one operating point of the rf deck at typ
+  fell from 5.3 to 3.7 s, with the same supply current to 10 digits. The rf and supply benches and the
+  model bench's point decks set it.
+- Not kept: `gminsteps = 5` as well. It was faster again but ended in another solution, with hi at 1.11 V,
+  lo at 0.24 V and 62 uA more supply current. With the clock stopped the window's output latches hold
+  either state, and the operating point that ngspice finds depends on the path it takes. A `.nodeset` on
+  the four latch nodes did not change that path (the gmin steps start from their own guess). No row reads
+  the operating-point supply current; the selftest bench takes idd from a transient.
+
+`signoff sim` at one corner each on the new decks, against the CI run of 2cd90e3: rf at typ 149 s with every
+printed figure the same; supply at typ 151 s with every figure the same; model at typ 52 s with every figure
+the same; model at slow_hot 46 s, with te_error_k 0.60413 K (0.604188 before), idd_error_pct 4.06% (4.08)
+and fit_idd_residual_pct 0.18% (0.30), the moves that another latch state in the fit points gives.
+
 ## Self-test failed at fast_cold: trim DAC drain voltage
 
 With the window in place, the selftest bench passed at typ, slow_hot and slow_cold but gave fault code 2 (hi
