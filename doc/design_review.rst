@@ -227,8 +227,8 @@ Figures in this table are from both drawn cells extracted (merged netlists) unle
        TMPDIR, and the kit's PCell library writes and deletes the same file there at every start.
      - high
      - Every KLayout run in the Makefile gets a fresh TMPDIR under build/tmp.
-     - three `--only faults` rounds on clean clones for the two layout faults, and the CI run of 2cd90e3 for
-       all six (design notes, "Fault runs")
+     - three `--only faults` rounds in a row on a clean clone of 06f4bbe, all six faults caught in each
+       (design notes, "Fault runs")
    * - R23
      - te_core's bench held the undrawn match, load, window, sequencer and inductors, so kind analog held the
        row to the schematic and acl_core.toml ended SIGNOFF OPEN.
