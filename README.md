@@ -59,7 +59,9 @@ run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load
 come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit db616d7, whose circuits are those of
 2cd90e3, except window_edge_high, which was run on the window's schematic of commit be6c27f, before its
 bias-presence check and output gates were added. The match is tuned for the drawn core, so the schematic
-alone trims to code 0. The self-test margins at slow_cold and fast_cold, and the crossings of the ranges, are
+alone trims to code 0. The later CI run of commit e0e27b3, after the solver changes of the rf, supply and
+model benches, gave the same figure in every row but model_te, which moved in its fifth digit (0.604131 K
+against 0.604188 K at slow_hot). The self-test margins at slow_cold and fast_cold, and the crossings of the ranges, are
 in doc/crossings.md and predate the drawn window. Open items are listed by `signoff run` and in
 signoff/pending, which is empty.
 

@@ -59,7 +59,9 @@ The extracted figures come from the CI run of commit 2cd90e3 (`.ci/run` on a cle
 run` on each configuration to SIGNOFF PASS). The schematic figures come from `signoff sim CONFIG BENCH
 --corner typ --schematic` on commit db616d7, whose circuits are those of 2cd90e3, and window_edge_high's from
 the window's schematic of commit be6c27f, before its bias-presence check was added. The match is tuned for
-the extracted core, so the schematic alone trims to code 0. The model figures and the plots below come from
+the extracted core, so the schematic alone trims to code 0. The later CI run of commit e0e27b3, after the solver
+changes of the rf, supply and model benches, gave the same figure in every row but model_te, which moved in
+its fifth digit (0.604131 K against 0.604188 K at slow_hot). The model figures come from
 the earlier CI run of commit 639f10b, before the window was drawn, with the model parameter files of that run
 (model/params). The model figures are the model's outputs with those parameters at code 8 and the corner's own
 supply and temperature, and they are given at 1.4 GHz, where the rows take the worst over the band.
@@ -102,7 +104,7 @@ ranges, are recorded in doc/crossings.md and were run before the window was draw
 CI run of 2cd90e3 give the replica a sigma of 3.4%, against 2.2% in the run of 639f10b. The two runs draw
 different samples, since devices were added to the benches, and the cause of the larger sigma was not looked
 into. The plots below are made by scripts/datasheet_plots.py from the output
-files of the CI run of 639f10b.
+files of the CI run of e0e27b3, with both the core and the window extracted.
 
 ![Te over the band at the four corners](plots/te_band.png)
 
@@ -276,8 +278,9 @@ at both ends, because the sparse solver that noise analysis needs slowed down 30
 ## Sign-off status
 
 signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml each end SIGNOFF PASS in the CI
-run of 2cd90e3, and signoff/pending is empty. The kit's DRC and LVS pass on both drawn cells. The planted faults
-are each caught: a layout slip in S1's source (LVS of acl_core), a missing Via1 on one Rrep string (LVS of
+runs of 2cd90e3 and e0e27b3, and signoff/pending is empty. The kit's DRC and LVS pass on both drawn cells. The
+planted faults are each caught, in the CI run and in each of three `--only faults` rounds in a row on a clean
+clone of 06f4bbe: a layout slip in S1's source (LVS of acl_core), a missing Via1 on one Rrep string (LVS of
 acl_window), Ramb at half width in the schematic and the drawing (s11_ambient), the trim DAC's fixed units on
 the MSB's node (model_te), a sequencer that ignores hi in the ambient state (seq_bench), and an open ibias pin
 (main_typ).

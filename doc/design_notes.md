@@ -81,6 +81,14 @@ at about a minute each) and arl_cold_load.toml 1,530 s, of which the rows took 1
 413 s. A fault round of arl_cold_load ran beside it at the lowest priority for most of its run. On
 2 cores the same CPU time comes to about 76 minutes, inside the 120 that a CI run may take.
 
+After the solver changes of the rf, supply and model benches ("Solver time of the operating points and the
+model's settling"), a clean clone of commit e0e27b3, run the same way with nothing else on the machine, took
+1,284 s of wall time and 122.0 CPU minutes (120.6 user, 1.3 system): acl_core.toml 18 s, acl_window.toml
+237 s and arl_cold_load.toml 997 s, of which the rows took 687 s and the four faults 309 s. 228 tests passed,
+all three configurations ended SIGNOFF PASS and signoff/pending was empty. Every row's figure equals the
+run of 2cd90e3 but model_te at slow_hot (0.604131 K against 0.604188 K) and at slow_cold (in the sixth
+digit). On 2 cores the same CPU time comes to about 61 minutes.
+
 The earlier tally, of commit 639f10b with only the core drawn, was 1,397 s and 116.1 CPU minutes. The
 largest additions are the window's 30 samples, the extracted window in the rf, supply and model benches, whose
 operating points pass through gmin stepping on its bistable latches, and the open-bias fault's selftest. KLU
@@ -600,6 +608,14 @@ empty HOME on 8 cores, took 1,807 s of wall time and 152.3 CPU minutes (151.0 us
 at about a minute each) and arl_cold_load.toml 1,530 s, of which the rows took 1,116 s and the four faults
 413 s. A fault round of arl_cold_load ran beside it at the lowest priority for most of its run. On
 2 cores the same CPU time comes to about 76 minutes, inside the 120 that a CI run may take.
+
+After the solver changes of the rf, supply and model benches ("Solver time of the operating points and the
+model's settling"), a clean clone of commit e0e27b3, run the same way with nothing else on the machine, took
+1,284 s of wall time and 122.0 CPU minutes (120.6 user, 1.3 system): acl_core.toml 18 s, acl_window.toml
+237 s and arl_cold_load.toml 997 s, of which the rows took 687 s and the four faults 309 s. 228 tests passed,
+all three configurations ended SIGNOFF PASS and signoff/pending was empty. Every row's figure equals the
+run of 2cd90e3 but model_te at slow_hot (0.604131 K against 0.604188 K) and at slow_cold (in the sixth
+digit). On 2 cores the same CPU time comes to about 61 minutes.
 
 The earlier tally, of commit 639f10b with only the core drawn, was 1,397 s and 116.1 CPU minutes. The
 largest additions are the window's 30 samples, the extracted window in the rf, supply and model benches, whose
