@@ -31,7 +31,7 @@ Btemp tsense 0 v=temper
 Rtemp tsense 0 1k
 
 * Every operating point of the top with the extracted window has ended in gmin stepping, after a plain
-* Newton attempt that failed, so that attempt is skipped: the same point, about 2 s sooner each.
+* Newton attempt that failed, so that attempt is skipped: the same point, about 1.5 s sooner each.
 * KLU would be faster still but breaks .noise.
 .options noopiter
 

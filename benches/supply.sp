@@ -27,7 +27,7 @@ Iin 0 rfin dc 0 ac 1
 .include $ROOT/spice/acl_top.spice
 
 * Every operating point of the top with the extracted window has ended in gmin stepping, after a plain
-* Newton attempt that failed, so that attempt is skipped: the same point, about 2 s sooner each.
+* Newton attempt that failed, so that attempt is skipped: the same point, about 1.5 s sooner each.
 * KLU would be faster still but breaks .noise.
 .options noopiter
 
