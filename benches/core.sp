@@ -1,6 +1,6 @@
 core: acl_core alone in its match, Ls and load, trim search at 27 C and 1.20 V, then Te of the cold state at the corner
 .param code=8 vsup={vdd}
-.param lg=8.2n llf=30n ls=1.3n
+.param lg=8.4n llf=60n ls=1.3n
 
 * SUPPLIES AND PINS
 Vdd vdd 0 {vsup}
@@ -29,7 +29,7 @@ Iin 0 rfin dc 0 ac 1
 * INPUT MATCH
 * The inductors are an L and the series resistance of Q = 15 at 1.4 GHz, as in the lumped inductor.
 XCblk rfin n1 cap_cmim w=81.6u l=81.6u
-XCp n1 0 cap_cmim w=21.5u l=21.5u
+XCp n1 0 cap_cmim w=14u l=14u
 Lg n1 lg_loss {lg}
 RLg lg_loss gate {2*3.14159265*1.4e9*lg/15}
 XRs rfin nlf 0 rppd w=20u l=0.5u b=0

@@ -9,7 +9,9 @@ OUTPUT = os.environ.get("ACL_CORE_GDS", "build/layout/acl_core.gds")
 # the finger width (w / ng) must be a multiple of 10 nm.
 CORE = dict(w=1144.0, l=0.13, ng=208, parts=4)          # Mcore and Mcasc, each in four instances
 CGS = dict(w=10.0, l=10.0)
-RMID = dict(w=20.0, l=3.5)
+RMID = dict(w=20.0, l=2.45)
+RDD = dict(w=20.0, l=3.5)
+CDD = dict(w=18.0, l=18.0)
 CMID = dict(w=70.0, l=70.0)
 RB = dict(w=0.5, l=7.4)
 RREP = dict(w=0.5, l=7.4)
@@ -19,6 +21,7 @@ MPRE_N = dict(w=2.0, l=0.13, ng=1)
 MPRE_P = dict(w=4.0, l=0.13, ng=1)
 S1 = dict(w=160.0, l=0.13, ng=32)
 S2 = dict(w=200.0, l=0.13, ng=40)
+RAMBF = dict(w=0.5, l=4.0)
 RAMB = dict(w=10.0, l=1.05)
 CAMB = dict(w=55.0, l=55.0)
 BUFFER = [(1.0, 2.0), (2.0, 4.0), (6.0, 12.0)]          # mode buffer stages, nMOS and pMOS width
@@ -370,7 +373,7 @@ X_CENTRE = 180.0
 X_ARRAY = X_CENTRE + 112.0
 
 CHANNEL_1 = Channel(Y_ROW_A + 9.0, [
-    "vdd", "gate", "amb", "cold", "cold1", "cold2", "pre", "preb", "vref", "repg",
+    "vdd", "gate", "amb", "ambf", "cold", "cold1", "cold2", "pre", "preb", "vref", "repg",
     "trim0", "trim1", "trim2", "trim3", "trimb0", "trimb1", "trimb2", "trimb3",
     "d1", "d2", "d3", "d4", "dac_sum", "vss"])
 
@@ -508,7 +511,7 @@ Y_TAP_A = Y_ROW_A - 2.3
 x = X_CORE
 s1 = Mos("nmos", S1["w"] / S1["ng"], S1["l"], S1["ng"], x, Y_ROW_A)
 bar = s1.gate(0, S1["ng"] - 1)
-drop(CHANNEL_1, "amb", bar, s1.gx(s1.finger_x(16)))
+drop(CHANNEL_1, "ambf", bar, s1.gx(s1.finger_x(16)))
 bar = s1.drain(s1.odd())
 for index in (9, 23):
     drop(CHANNEL_1, "gate", bar, s1.gx(s1.strip_x(index)), width=1.0)
@@ -534,6 +537,8 @@ drop(CHANNEL_1, "vss", tie, cluster_ends[0] + 1.3)
 resistor("rhigh", RB, x, Y_ROW_A, CHANNEL_1, "vref", "gate")
 x += 4.0
 resistor("rhigh", RREP, x, Y_ROW_A, CHANNEL_1, "repg", "gate")
+x += 4.0
+resistor("rhigh", RAMBF, x, Y_ROW_A, CHANNEL_1, "amb", "ambf")
 x += 6.0
 well_start = x
 cluster_ends = []
@@ -627,7 +632,7 @@ box("nwell", pmos_start - 1.6, Y_TAP_A - 0.6, x - 1.0, Y_ROW_A + 5.6)
 x += 3.0
 s2 = Mos("nmos", S2["w"] / S2["ng"], S2["l"], S2["ng"], x, Y_ROW_A)
 bar = s2.gate(0, S2["ng"] - 1)
-drop(CHANNEL_1, "amb", extend(bar, x - 0.7), x - 0.7)
+drop(CHANNEL_1, "ambf", extend(bar, x - 0.7), x - 0.7)
 ramb_bar = s2.drain(s2.odd(), yc=s2.wf / 2, height=3.0)
 bar = s2.source(s2.even())
 tie = tap("ptap1", x - 0.5, Y_TAP_A, x + s2.width + 2.0)
@@ -911,6 +916,22 @@ box("m5", X_CORE_END + 6.9, Y_ISLAND - 0.9, X_MIDDAMP + 1.0, Y_ISLAND + 0.9)
 via("m4", "m5", X_MIDDAMP - 1.0, Y_ISLAND - 0.9, X_MIDDAMP + 1.0, Y_ISLAND + 0.9)
 vwire("m4", X_MIDDAMP, rmid.north.y1, Y_ISLAND + 0.9, 2.0)
 via("m1", "m4", X_MIDDAMP - 1.0, rmid.north.y1, X_MIDDAMP + 1.0, rmid.north.y2)
+
+# Cdd west of Cmid, its Metal5 plate joined to Cmid's (vss). Rdd stands above it, its south end on the
+# drain pin's Metal5 and its north end on a Metal5 island that Cdd's top plate reaches through TopMetal1.
+X_CDD = X_CMID - 6.0 - CDD["w"]
+cdd = mim(CDD["w"], CDD["l"], X_CDD, Y_CMID)
+box("m5", X_CDD + CDD["w"] - 2.0, Y_CMID + 2.0, X_CMID + 2.0, Y_CMID + 8.0)
+rdd = Resistor("rppd", RDD["w"], RDD["l"], X_DRAIN + 6.0, Y_CMID + CDD["l"] + 4.0)
+bar = rdd.south
+via("m1", "m5", bar.x1, bar.y1, bar.x2, bar.y2)
+box("m5", X_DRAIN, bar.y1 - 0.5, bar.x2, bar.y2 + 0.5)
+bar = rdd.north
+via("m1", "m5", bar.x1, bar.y1, bar.x2, bar.y2)
+box("m5", bar.x1, bar.yc - 1.1, bar.x2, bar.yc + 1.1)
+X_DD = X_CDD + 2.0
+box("tm1", X_DD - 1.5, Y_CMID + CDD["l"] - 2.0, X_DD + 1.5, bar.yc + 1.5)
+via_array("topvia1", X_DD - 0.9, bar.yc - 0.9, X_DD + 0.9, bar.yc + 0.9, size=0.42, space=0.42)
 
 
 # SPINES

@@ -12,8 +12,14 @@ XCgs gate src cap_cmim w=10u l=10u  ; 0.15 pF
 * With a reactive source at the gate, Cgd of Mcore turns the core's drain into a negative resistance
 * from 0.5 to 2 GHz (down to about -40 ohm), and the cascode passes it to the output. Rmid loads mid
 * at RF to cancel it. Cmid blocks DC and is below 50 ohm from 0.45 GHz up.
-XRmid mid middamp vss rppd w=20u l=3.5u b=0
+XRmid mid middamp vss rppd w=20u l=2.45u b=0
 XCmid middamp vss cap_cmim w=70u l=70u  ; 7.4 pF
+
+* DRAIN DAMPING
+* The drain's own capacitance leaves |S22| near 0.93 at 10 GHz, which sets mu there. Rdd and Cdd load the
+* drain above a few GHz and barely in band (Cdd is -j380 ohm at 1.4 GHz).
+XRdd drain dd vss rppd w=20u l=3.5u b=0
+XCdd dd vss cap_cmim w=18u l=18u  ; 0.49 pF
 
 * GATE BIAS
 * Rb keeps the bias network out of the band noise (about 1 K)
@@ -26,11 +32,11 @@ XMpre_p preb pre vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * MODE SWITCHES
 * S1 is an RF short at slow_cold and 1.08 V (below 20 ohm)
-XS1 gate amb vss vss sg13_lv_nmos w=160u l=0.13u ng=32
+XS1 gate ambf vss vss sg13_lv_nmos w=160u l=0.13u ng=32
 * AMBIENT TERMINATION
 * With the gate grounded, Lg and Cp resonate well above the band, so the port sees an inductive
 * susceptance. Camb in series with Ramb cancels it, which needs Ramb and S2 together below 50 ohm.
-XS2 ramb amb vss vss sg13_lv_nmos w=200u l=0.13u ng=40  ; wide, as the model's channel noise runs above thermal
+XS2 ramb ambf vss vss sg13_lv_nmos w=200u l=0.13u ng=40  ; wide, as the model's channel noise runs above thermal
 XRamb rfin ramb_cap vss rppd w=10u l=1.05u b=0
 XCamb ramb_cap ramb cap_cmim w=55u l=55u  ; 4.5 pF
 
@@ -42,6 +48,9 @@ XMi2n cold2 cold1 vss vss sg13_lv_nmos w=2u l=0.13u
 XMi2p cold2 cold1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMi3n amb cold2 vss vss sg13_lv_nmos w=6u l=0.13u
 XMi3p amb cold2 vdd vdd sg13_lv_pmos w=12u l=0.13u
+* The last stage's channel noise reached the gate through the gate capacitance of S1 and S2 (2.8 K of Te).
+* Rambf with that capacitance filters it, and its own noise, well above the 3 ns it adds to a state change.
+XRambf amb ambf vss rhigh w=0.5u l=4u b=0
 
 * REFERENCE AND REPLICA
 * Eight instances each, 11.4 um2 in all. The kit draws the length once an instance, and with four the

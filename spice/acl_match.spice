@@ -5,13 +5,13 @@ XCblk rfin n1 cap_cmim w=81.6u l=81.6u
 
 * INPUT MATCH
 * Cp and Lg take the device's input impedance to 50 ohm, and Gamma_opt with it
-XCp n1 vss cap_cmim w=21.5u l=21.5u  ; 0.70 pF
-XLg n1 gate acl_inductor ind=8.2n
+XCp n1 vss cap_cmim w=14u l=14u  ; 0.30 pF
+XLg n1 gate acl_inductor ind=8.4n
 
 * LOW-FREQUENCY SHUNT
 * lossy below about 0.5 GHz, where the port would otherwise see a reactive network
 XRs rfin nlf vss rppd w=20u l=0.5u b=0
-XLlf nlf vss acl_inductor ind=30n
+XLlf nlf vss acl_inductor ind=60n
 
 * WIRE LOADS
 * Estimates from the metal's area and fringe capacitance (TopMetal2 3.2 aF/um2 and 31 aF/um an edge,

@@ -313,9 +313,9 @@ def test_fixture_equals_the_blocks():
 
 
 @pytest.mark.parametrize("key, old, new, named", [
-    ("core", "XCp n1 0 cap_cmim w=21.5u", "XCp n1 0 cap_cmim w=21.6u", "XCp"),
+    ("core", "XCp n1 0 cap_cmim w=14u", "XCp n1 0 cap_cmim w=14.1u", "XCp"),
     ("core", "XRs rfin nlf 0", "XRs n1 nlf 0", "XRs"),
-    ("core", ".param lg=8.2n", ".param lg=4.1n", "Lg"),
+    ("core", ".param lg=8.4n", ".param lg=4.2n", "Lg"),
     ("core", "Lg n1 lg_loss", "Lg rfin lg_loss", "Lg and RLg"),
     ("core", "RLlf llf_loss 0", "RLlf llf_loss gate", "Llf and RLlf"),
     ("core", "RLs ls_loss 0 {2*3.14159265*1.4e9*ls/15}", "RLs ls_loss 0 {2*3.14159265*1.4e9*ls/30}", "RLs"),
@@ -324,7 +324,7 @@ def test_fixture_equals_the_blocks():
     ("core", "XRrep_3_5 rep_string_3_4 rep", "XRrep_3_5 rep_string_3_4 rep_string_3_5", "rep end"),
     ("core", "XMtail_low vdd nbias 0 0 sg13_lv_nmos w=36u", "XMtail_low vdd nbias 0 0 sg13_lv_nmos w=18u",
      "nbias"),
-    ("match", "XLg n1 gate acl_inductor ind=8.2n", "XLg n1 gate acl_inductor ind=8.3n", "Lg"),
+    ("match", "XLg n1 gate acl_inductor ind=8.4n", "XLg n1 gate acl_inductor ind=8.5n", "Lg"),
     ("match", "XCblk rfin n1 cap_cmim w=81.6u l=81.6u", "XCblk rfin n1 cap_cmim w=81.6u l=40.8u", "XCblk"),
     ("match", "Cwire_n1 n1 vss 5f", "Cwire_n1 n1 vss 10f", "Cwire_n1"),
     ("rf_path", "XLs src ls_return acl_inductor ind=1.3n", "XLs src ls_return acl_inductor ind=2.6n", "Ls"),
@@ -370,6 +370,6 @@ def test_a_missing_file_fails(tmp_path):
 
 def test_a_garbled_value_fails():
     texts = read_files()
-    texts["match"] = texts["match"].replace("ind=8.2n", "ind=8.2nx")
+    texts["match"] = texts["match"].replace("ind=8.4n", "ind=8.4nx")
     with pytest.raises(FixtureFault, match="cannot evaluate"):
         differences(texts)
