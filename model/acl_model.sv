@@ -24,7 +24,7 @@ module acl_model #(
   localparam real EDGE_HIGH = 1.15;
   localparam real BIAS_PRESENT = 0.3;  // share of the fitted bench current that the window's bias check needs
   localparam int  CODE_TARGET = 8;
-  localparam int  PARAM_COUNT = 24;
+  localparam int  PARAM_COUNT = 26;
 
   // PARAMETERS
   real temp_fit_c, vdd_fit_v, ibias_fit_ua;
@@ -32,7 +32,8 @@ module acl_model #(
   real te_cold_k, te_per_x_k, te_per_x2_k, te_per_v_k;
   real gamma_cold, gamma_per_x, gamma_per_x2, gamma_per_v;
   real te_amb_excess_k, gamma_amb;
-  real idd_fixed_ma, idd_trim_ma, idd_per_v, idd_amb_ma;
+  real idd_fixed_ma, idd_trim_ma, idd_per_v;
+  real idd_amb_ma, idd_amb_trim_ma, idd_amb_per_v;
   real rep_gain, rep_amb;
   real tau_ns, tau_pre_ns, tau_amb_ns;
 
@@ -58,11 +59,13 @@ module acl_model #(
     else if (name == "idd_trim_ma") begin idd_trim_ma = value; set_param = 17; end
     else if (name == "idd_per_v") begin idd_per_v = value; set_param = 18; end
     else if (name == "idd_amb_ma") begin idd_amb_ma = value; set_param = 19; end
-    else if (name == "rep_gain") begin rep_gain = value; set_param = 20; end
-    else if (name == "rep_amb") begin rep_amb = value; set_param = 21; end
-    else if (name == "tau_ns") begin tau_ns = value; set_param = 22; end
-    else if (name == "tau_pre_ns") begin tau_pre_ns = value; set_param = 23; end
-    else if (name == "tau_amb_ns") begin tau_amb_ns = value; set_param = 24; end
+    else if (name == "idd_amb_trim_ma") begin idd_amb_trim_ma = value; set_param = 20; end
+    else if (name == "idd_amb_per_v") begin idd_amb_per_v = value; set_param = 21; end
+    else if (name == "rep_gain") begin rep_gain = value; set_param = 22; end
+    else if (name == "rep_amb") begin rep_amb = value; set_param = 23; end
+    else if (name == "tau_ns") begin tau_ns = value; set_param = 24; end
+    else if (name == "tau_pre_ns") begin tau_pre_ns = value; set_param = 25; end
+    else if (name == "tau_amb_ns") begin tau_amb_ns = value; set_param = 26; end
   endfunction
 
   // A line is "name value" or a comment after '#'. Anything else stops the simulation.
@@ -98,7 +101,8 @@ module acl_model #(
   endfunction
 
   // STATIC FIGURES
-  // x is the core current's offset from its value at the fit's code 8, supply and bench current.
+  // x is the core current's offset from its value at the fit's code 8, supply and bench current. In the
+  // ambient state the supply current still follows the trim, and it has a supply slope of its own.
   real bias, dv, thermal, core_now_ma, x;
 
   always @* begin
@@ -114,7 +118,8 @@ module acl_model #(
     end else begin
       te_k = temp_c + KELVIN + thermal * te_amb_excess_k;
       gamma_in = gamma_amb;
-      idd_ma = bias * idd_amb_ma * (1.0 + idd_per_v * dv);
+      idd_ma = bias * (idd_amb_ma + idd_amb_trim_ma * (trim_share(trim) / trim_share(CODE_TARGET) - 1.0))
+               * (1.0 + idd_amb_per_v * dv);
     end
   end
 

@@ -22,6 +22,7 @@ IBIAS_UA = 50.0
 # The test code lies between two fit codes, and the test supply between two fit supplies.
 FIT_CODES = [0, 4, 8, 12, 15]
 END_CODES = [0, 8, 15]  # at the ends of the supply range
+SUPPLY_CODES = [0, 8, 15]  # supply current at the fit's supply, and code 8 alone at the ends
 TEST_CODE = 10
 SPOT_HZ = 1.4e9
 Z0 = 50.0
@@ -29,12 +30,22 @@ SETTLE_START_NS = 20.0
 SETTLE_STOP_NS = 5000.0
 SETTLE_PRE_STOP_NS = 1000.0
 SETTLE_AMB_STOP_NS = 1000.0
+SETTLE_STEP_NS = 10.0  # largest step of the settling without pre, a fiftieth of its time constant
+SETTLE_FAST_STEP_NS = 5.0
+
+# One comparator clock pulse, with the sequencer's edges and length, then the supply current's window. After
+# the falling edge the supply current dips by a few microamperes and recovers within about 60 ns.
+CLOCK_RISE_NS = 2.0
+CLOCK_EDGE_NS = 0.2
+CLOCK_HIGH_NS = 20.0
+SUPPLY_WINDOW_NS = (80.0, 100.0)
+SUPPLY_STEP_NS = 5.0
 
 # Replica current over I_T as the window sees it: the replica's drop over 20 units against the ladder's over 23
 RATIO = "(v(vdd) - v(rep))/(v(vdd) - v(lad))*23/20"
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
-POINT_FIGURES = ["core_ma", "idd_ma", "rep_ratio"]
+POINT_FIGURES = ["core_ma", "rep_ratio"]
 
 
 class BenchFault(Exception):
@@ -164,7 +175,15 @@ def analog_top(root=ROOT):
     return definition + [""] + body
 
 
-def deck_head(title, settings, options):
+def clock_source(pulse):
+    if not pulse:
+        return "Vclk clk_source 0 0"
+    fall = CLOCK_RISE_NS + CLOCK_EDGE_NS + CLOCK_HIGH_NS
+    return (f"Vclk clk_source 0 PWL(0 0 {CLOCK_RISE_NS}n 0 {CLOCK_RISE_NS + CLOCK_EDGE_NS:g}n {{vsup}} "
+            f"{fall:g}n {{vsup}} {fall + CLOCK_EDGE_NS:g}n 0)")
+
+
+def deck_head(title, settings, options, pulse=False):
     return [
         title,
         f".include {settings['SIGNOFF_HEADER']}",
@@ -193,7 +212,7 @@ def deck_head(title, settings, options):
         f"Vpre pre_source 0 PWL(0 {{pre0*vsup}} {SETTLE_START_NS}n {{pre0*vsup}} "
         f"{SETTLE_START_NS + 0.1}n {{pre1*vsup}})",
         "Rpre pre_source pre 1k",
-        "Vclk clk_source 0 0",
+        clock_source(pulse),
         "Rclk clk_source clk_cmp 1k",
         "",
         "* RF PATH, LOAD AND WINDOW",
@@ -222,7 +241,6 @@ def point_lines(tag, code, vdd, cold):
         "reset",
         "op",
         "let core_ma = 1000*i(vcore)",
-        "let idd_ma = -1000*i(vdd)",
         f"let rep_ratio = {RATIO}",
         *[f'echo "{tag}_{name} = $&{name}"' for name in POINT_FIGURES],
         f"noise v(rfin) Iin lin 3 {SPOT_HZ - 1e7} {SPOT_HZ + 1e7}",
@@ -234,7 +252,7 @@ def point_lines(tag, code, vdd, cold):
     ]
 
 
-def settle_lines(tag, vdd, pre, stop_ns, to_ambient=False):
+def settle_lines(tag, vdd, pre, stop_ns, step_ns, to_ambient=False):
     return [
         f"* {tag}",
         "alterparam code=8",
@@ -245,22 +263,41 @@ def settle_lines(tag, vdd, pre, stop_ns, to_ambient=False):
         f"alterparam pre1={1 if pre else 0}",
         "reset",
         "save v(vdd) v(rep) v(lad)",
-        f"tran 1n {stop_ns}n",
+        f"tran 1n {stop_ns}n 0 {step_ns}n",
         f"let rep_ratio = {RATIO}",
         f"wrdata {tag}.dat rep_ratio",
     ]
 
 
+def supply_lines(tag, code, vdd, cold):
+    state = 1 if cold else 0
+    return [
+        f"* {tag}",
+        f"alterparam code={code}",
+        f"alterparam vsup={vdd}",
+        f"alterparam cold0={state}",
+        f"alterparam cold1={state}",
+        "alterparam pre0=0",
+        "alterparam pre1=0",
+        "reset",
+        "save i(vdd)",
+        f"tran 1n {SUPPLY_WINDOW_NS[1]}n 0 {SUPPLY_STEP_NS}n",
+        f"wrdata {tag}_supply.dat i(vdd)",
+    ]
+
+
 # Every operating point here has ended in gmin stepping after a plain Newton attempt that failed, so the
-# point decks skip that attempt. KLU breaks .noise, so only the settling deck, which has no noise analysis,
-# runs on it: the extracted window's ambient settling took 455 s on the default solver at slow_hot and 5 s
-# on KLU.
+# point decks skip that attempt. KLU breaks .noise, so only the transient decks, which have no noise
+# analysis, run on it: the extracted window's ambient settling took 455 s on the default solver at slow_hot
+# and 5 s on KLU. The supply deck integrates with gear, because the trapezoidal rule rang by 24 uA from one
+# step to the next in the current through Vdd, which feeds the preamplifier capacitors directly.
 POINT_OPTIONS = [".options noopiter"]
 SETTLE_OPTIONS = [".options klu"]
+SUPPLY_OPTIONS = [".options klu method=gear"]
 
 
-def write_deck(path, title, settings, body, options=()):
-    lines = deck_head(title, settings, list(options)) + body + ["quit", ".endc", ".end"]
+def write_deck(path, title, settings, body, options=(), pulse=False):
+    lines = deck_head(title, settings, list(options), pulse) + body + ["quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -313,6 +350,18 @@ def read_settling(path):
     except acl_te.InputFault as fault:
         raise BenchFault(str(fault))
     return table[:, 0] * 1e9, table[:, 1]
+
+
+def read_supply(path):
+    """Supply current in mA, the mean over SUPPLY_WINDOW_NS of the current that Vdd delivers."""
+    times_ns, current = read_settling(path)
+    try:
+        idd_ma = model_fit.window_mean(times_ns, -1000 * current, *SUPPLY_WINDOW_NS)
+    except FitFault as fault:
+        raise BenchFault(f"{path}: {fault}")
+    if not idd_ma > 0:
+        raise BenchFault(f"{path}: Vdd takes {-idd_ma:.6g} mA in place of delivering it")
+    return idd_ma
 
 
 # MODEL RUN
@@ -396,11 +445,33 @@ def main():
     text = run_ngspice(fit_deck)
     settle_deck = folder / "model_settle.sp"
     write_deck(settle_deck, "model bench: gate settling for the fit", settings,
-               settle_lines("settle", vdd, pre=False, stop_ns=SETTLE_STOP_NS)
-               + settle_lines("settle_pre", vdd, pre=True, stop_ns=SETTLE_PRE_STOP_NS)
-               + settle_lines("settle_amb", vdd, pre=False, stop_ns=SETTLE_AMB_STOP_NS, to_ambient=True),
+               settle_lines("settle", vdd, pre=False, stop_ns=SETTLE_STOP_NS, step_ns=SETTLE_STEP_NS)
+               + settle_lines("settle_pre", vdd, pre=True, stop_ns=SETTLE_PRE_STOP_NS,
+                              step_ns=SETTLE_FAST_STEP_NS)
+               + settle_lines("settle_amb", vdd, pre=False, stop_ns=SETTLE_AMB_STOP_NS,
+                              step_ns=SETTLE_FAST_STEP_NS, to_ambient=True),
                SETTLE_OPTIONS)
     run_ngspice(settle_deck)
+
+    # supply current at the fit and test points, after one clock pulse
+    # With the clock stopped the window's output latches are bistable, and an operating point leaves them in
+    # whatever state its gmin steps reach, some of which draw tens of microamperes.
+    supply_points = [(code, vdd, state) for state in (True, False) for code in SUPPLY_CODES]
+    supply_points += [(8, supply, state) for state in (True, False) for supply in fit_supplies
+                      if abs(supply - vdd) > 1e-6]
+    supply_tags = [f"fit_{'cold' if state else 'ambient'}_c{code}_v{round(supply * 1000)}"
+                   for code, supply, state in supply_points]
+    body = []
+    for tag, point in zip(supply_tags, supply_points):
+        body += supply_lines(tag, *point)
+    for state in ("cold", "ambient"):
+        body += supply_lines(f"check_{state}", TEST_CODE, test_vdd, state == "cold")
+    supply_deck = folder / "model_supply.sp"
+    write_deck(supply_deck, "model bench: supply current after a comparator decision", settings, body,
+               SUPPLY_OPTIONS, pulse=True)
+    run_ngspice(supply_deck)
+    currents = [dict(code=code, vdd_v=supply, cold=state, idd_ma=read_supply(folder / f"{tag}_supply.dat"))
+                for tag, (code, supply, state) in zip(supply_tags, supply_points)]
 
     cold = []
     for tag, (code, supply) in zip(tags, points):
@@ -412,7 +483,8 @@ def main():
     tau_pre_ns = model_fit.time_constant(*read_settling(folder / "settle_pre.dat"), SETTLE_START_NS)
     tau_amb_ns = model_fit.time_constant(*read_settling(folder / "settle_amb.dat"), SETTLE_START_NS)
 
-    parameters, residuals = model_fit.fit(cold, ambient, temp, vdd, IBIAS_UA, tau_ns, tau_pre_ns, tau_amb_ns)
+    parameters, residuals = model_fit.fit(cold, ambient, currents, temp, vdd, IBIAS_UA, tau_ns, tau_pre_ns,
+                                          tau_amb_ns)
     params = folder / "acl_model.params"
     model_fit.write_parameters(params, parameters, "scripts/model_bench.py")
 
@@ -424,8 +496,9 @@ def main():
     text = run_ngspice(check_deck)
     transistor = {state: state_figures(text, folder, f"check_{state}", check_deck.name)
                   for state in ("cold", "ambient")}
-    for figures in transistor.values():
+    for state, figures in transistor.items():
         figures.update(model_fit.flags(figures["rep_ratio"]))
+        figures["idd_ma"] = read_supply(folder / f"check_{state}_supply.dat")
 
     # model at the same point, settled for 20 time constants in each state
     settle_ns = math.ceil(20 * max(tau_ns, tau_pre_ns, tau_amb_ns))

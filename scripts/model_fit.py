@@ -19,12 +19,13 @@ PARAMETER_NAMES = [
     "te_cold_k", "te_per_x_k", "te_per_x2_k", "te_per_v_k",
     "gamma_cold", "gamma_per_x", "gamma_per_x2", "gamma_per_v",
     "te_amb_excess_k", "gamma_amb",
-    "idd_fixed_ma", "idd_trim_ma", "idd_per_v", "idd_amb_ma",
+    "idd_fixed_ma", "idd_trim_ma", "idd_per_v", "idd_amb_ma", "idd_amb_trim_ma", "idd_amb_per_v",
     "rep_gain", "rep_amb",
     "tau_ns", "tau_pre_ns", "tau_amb_ns",
 ]
 
-STATE_FIGURES = ["core_ma", "idd_ma", "rep_ratio", "te_k", "gamma_in"]
+STATE_FIGURES = ["core_ma", "rep_ratio", "te_k", "gamma_in"]
+SETTLED = 1e-3  # largest difference of the two halves of a supply-current window, as a share of its mean
 
 
 class FitFault(Exception):
@@ -85,10 +86,29 @@ def least_squares(matrix, values, what):
     return solution, float(np.max(np.abs(residual)))
 
 
-def fit(cold, ambient, temp_c, vdd_v, ibias_ua, tau_ns, tau_pre_ns, tau_amb_ns):
+def supply_law(points, vdd_v, state):
+    """Fixed and trimmed parts of the supply current at vdd_v, the trimmed part taken at code 8, and its
+    relative slope with the supply, from points (dicts with code, vdd_v and idd_ma) of one state. Returns
+    them with the largest relative residual."""
+    dv = np.array([point["vdd_v"] - vdd_v for point in points])
+    share = np.array([trim_share(point["code"]) / trim_share(CODE_TARGET) for point in points])
+    idd = np.array([point["idd_ma"] for point in points])
+    flat = np.abs(dv) <= 1e-6
+    if len({point["code"] for point, at in zip(points, flat) if at}) < 2 or flat.all():
+        raise FitFault(f"the {state} supply current needs two codes at {vdd_v} V and a point at another supply")
+    (fixed, trim), _ = least_squares(np.column_stack([np.ones(flat.sum()), share[flat]]), idd[flat],
+                                     f"{state} idd")
+    base = fixed + trim * share
+    (per_v,), _ = least_squares((base * dv)[~flat, None], (idd - base)[~flat], f"{state} idd_per_v")
+    residual = float(np.max(np.abs(base * (1 + per_v * dv) - idd) / idd))
+    return fixed, trim, per_v, residual
+
+
+def fit(cold, ambient, supply, temp_c, vdd_v, ibias_ua, tau_ns, tau_pre_ns, tau_amb_ns):
     """Fit acl_model's parameters to cold-state points (dicts with code, vdd_v and STATE_FIGURES, all at the
-    fit's bench current) and one ambient point at code 8 and vdd_v. Returns the parameters and the largest
-    residual of each fitted figure at the points."""
+    fit's bench current), one ambient point at code 8 and vdd_v, and supply-current points (dicts with code,
+    vdd_v, cold and idd_ma). Returns the parameters and the largest residual of each fitted figure at the
+    points."""
     if len(cold) < 5:
         raise FitFault(f"{len(cold)} cold points, the fit needs at least 5")
     anchor = [point for point in cold if point["code"] == CODE_TARGET and abs(point["vdd_v"] - vdd_v) < 1e-6]
@@ -118,15 +138,14 @@ def fit(cold, ambient, temp_c, vdd_v, ibias_ua, tau_ns, tau_pre_ns, tau_amb_ns):
     te, te_residual = least_squares(terms, figure["te_k"], "Te")
     gamma, gamma_residual = least_squares(terms, figure["gamma_in"], "Gamma_in")
 
-    # supply current, split into a fixed and a trimmed part at the fit's supply, then its supply slope
-    flat = ~supplied
-    (idd_fixed, idd_trim), _ = least_squares(
-        np.column_stack([np.ones(flat.sum()), share[flat]]), figure["idd_ma"][flat], "idd")
-    idd_base = idd_fixed + idd_trim * share
-    (idd_per_v,), _ = least_squares(
-        (idd_base * dv)[supplied, None], (figure["idd_ma"] - idd_base)[supplied], "idd_per_v")
-    idd_model = idd_base * (1 + idd_per_v * dv)
-    idd_residual = float(np.max(np.abs(idd_model - figure["idd_ma"]) / figure["idd_ma"]))
+    # supply current of each state, from its own points
+    if any(not point["idd_ma"] > 0 for point in supply):
+        raise FitFault("a supply current is not positive")
+    idd_fixed, idd_trim, idd_per_v, cold_residual = supply_law(
+        [point for point in supply if point["cold"]], vdd_v, "cold")
+    amb_fixed, amb_trim, idd_amb_per_v, ambient_residual = supply_law(
+        [point for point in supply if not point["cold"]], vdd_v, "ambient")
+    idd_residual = max(cold_residual, ambient_residual)
 
     (rep_gain,), rep_residual = least_squares(share[:, None], figure["rep_ratio"], "rep_gain")
 
@@ -136,7 +155,8 @@ def fit(cold, ambient, temp_c, vdd_v, ibias_ua, tau_ns, tau_pre_ns, tau_amb_ns):
         te_cold_k=te[0], te_per_x_k=te[1], te_per_x2_k=te[2], te_per_v_k=te[3],
         gamma_cold=gamma[0], gamma_per_x=gamma[1], gamma_per_x2=gamma[2], gamma_per_v=gamma[3],
         te_amb_excess_k=ambient["te_k"] - (temp_c + KELVIN), gamma_amb=ambient["gamma_in"],
-        idd_fixed_ma=idd_fixed, idd_trim_ma=idd_trim, idd_per_v=idd_per_v, idd_amb_ma=ambient["idd_ma"],
+        idd_fixed_ma=idd_fixed, idd_trim_ma=idd_trim, idd_per_v=idd_per_v,
+        idd_amb_ma=amb_fixed + amb_trim, idd_amb_trim_ma=amb_trim, idd_amb_per_v=idd_amb_per_v,
         rep_gain=rep_gain, rep_amb=ambient["rep_ratio"],
         tau_ns=tau_ns, tau_pre_ns=tau_pre_ns, tau_amb_ns=tau_amb_ns,
     )
@@ -182,6 +202,36 @@ def time_constant(times, values, start, residual=math.exp(-3)):
     fraction = distance[last] / (distance[last] - distance[last + 1])
     crossing = times[last] + fraction * (times[last + 1] - times[last])
     return (crossing - start) / -math.log(residual)
+
+
+# SUPPLY CURRENT
+
+def window_mean(times, values, start, stop, settled=SETTLED):
+    """Mean of a waveform from start to stop by the trapezoidal rule, the waveform interpolated at both ends.
+    The means of the two halves must agree within `settled` of the mean."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise FitFault("the waveform needs matching time and value columns")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise FitFault("the waveform has a non-finite value or a time that does not increase")
+    if not (start < stop and times[0] <= start and stop <= times[-1]):
+        raise FitFault(f"the window {start:g} to {stop:g} does not lie inside the waveform")
+    if np.count_nonzero((times > start) & (times < stop)) < 3:
+        raise FitFault(f"the waveform has fewer than 3 points inside {start:g} to {stop:g}")
+
+    def mean(low, high):
+        inside = (times > low) & (times < high)
+        t = np.concatenate([[low], times[inside], [high]])
+        v = np.concatenate([[np.interp(low, times, values)], values[inside], [np.interp(high, times, values)]])
+        return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (high - low))
+
+    middle = (start + stop) / 2
+    whole, first, second = mean(start, stop), mean(start, middle), mean(middle, stop)
+    if abs(second - first) > settled * abs(whole):
+        raise FitFault(f"the waveform has not settled from {start:g} to {stop:g} "
+                       f"(halves at {first:.6g} and {second:.6g})")
+    return whole
 
 
 # COMPARISON

@@ -111,6 +111,23 @@ def test_ambient_ratio_ignores_the_trim(tmp_path):
     assert (values["code 15 lo"], values["code 15 hi"]) == (1, 0)
 
 
+def test_supply_current_of_each_state(tmp_path):
+    # The known file gives the ambient current a trimmed part and a slope of 0.3 /V, and the cold one none.
+    body = """    trim = 4'd0;
+    #1 $display("ambient code 0 idd = %.6f", idd_ma);
+    trim = 4'd15;
+    #1 $display("ambient code 15 idd = %.6f", idd_ma);
+    trim = 4'd8; vdd_v = 1.32;
+    #1 $display("ambient code 8 high idd = %.6f", idd_ma);
+    cold = 1'b1;
+    #1 $display("cold code 8 high idd = %.6f", idd_ma);"""
+    values = figures(run_model(tmp_path, body))
+    assert values["ambient code 0 idd"] == pytest.approx(2 + 0.5 * (0.8 / trim_share(8) - 1), abs=1e-5)
+    assert values["ambient code 15 idd"] == pytest.approx(2 + 0.5 * (1.2 / trim_share(8) - 1), abs=1e-5)
+    assert values["ambient code 8 high idd"] == pytest.approx(2 * (1 + 0.3 * 0.12), abs=1e-5)
+    assert values["cold code 8 high idd"] == pytest.approx(1 + 8, abs=1e-5)
+
+
 @pytest.mark.parametrize("temperature", [0.0, 70.0])
 def test_te_follows_absolute_temperature(tmp_path, temperature):
     body = f"""    temp_c = {temperature};
@@ -217,7 +234,7 @@ def test_missing_file_stops(tmp_path):
 
 def test_missing_parameter_stops(tmp_path):
     lines = [line for line in known_lines() if not line.startswith("tau_pre_ns ")]
-    expect_fatal(run_model(tmp_path, "", write_params(tmp_path, lines)), "lacks 1 of the 24 parameters")
+    expect_fatal(run_model(tmp_path, "", write_params(tmp_path, lines)), "lacks 1 of the 26 parameters")
 
 
 def test_repeated_parameter_stops(tmp_path):

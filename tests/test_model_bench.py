@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_bench  # noqa: E402
@@ -135,15 +136,63 @@ def test_fails_without_the_sequencer(copy):
         model_bench.analog_top(copy)
 
 
-def test_only_the_settling_deck_runs_on_klu(tmp_path):
+def test_only_the_transient_decks_run_on_klu(tmp_path):
     # KLU breaks .noise, so a deck with a noise analysis must stay on the default solver
     point = tmp_path / "point.sp"
     model_bench.write_deck(point, "points", SETTINGS, model_bench.point_lines("p", 8, 1.2, cold=True),
                            model_bench.POINT_OPTIONS)
     settle = tmp_path / "settle.sp"
-    model_bench.write_deck(settle, "settling", SETTINGS, model_bench.settle_lines("s", 1.2, False, 100),
+    model_bench.write_deck(settle, "settling", SETTINGS, model_bench.settle_lines("s", 1.2, False, 100, 5),
                            model_bench.SETTLE_OPTIONS)
-    point_text, settle_text = point.read_text().lower(), settle.read_text().lower()
+    supply = tmp_path / "supply.sp"
+    model_bench.write_deck(supply, "supply", SETTINGS, model_bench.supply_lines("s", 8, 1.2, cold=True),
+                           model_bench.SUPPLY_OPTIONS, pulse=True)
+    point_text = point.read_text().lower()
     assert "\nnoise " in point_text and "klu" not in point_text
-    assert "\ntran " in settle_text and "\nnoise " not in settle_text
-    assert "klu" in settle_text.split(".control")[0]
+    for deck in (settle, supply):
+        text = deck.read_text().lower()
+        assert "\ntran " in text and "\nnoise " not in text
+        assert "klu" in text.split(".control")[0]
+
+
+# SUPPLY CURRENT
+
+def clock(path):
+    top, _ = elements(path.read_text().splitlines())
+    sources = [fields for fields in top if fields[0].lower() == "vclk"]
+    assert len(sources) == 1
+    return " ".join(sources[0][3:])
+
+
+def test_only_the_supply_deck_pulses_the_clock_through_rclk(tmp_path):
+    stopped, pulsed = tmp_path / "stopped.sp", tmp_path / "pulsed.sp"
+    model_bench.write_deck(stopped, "stopped", SETTINGS, [])
+    model_bench.write_deck(pulsed, "pulsed", SETTINGS, [], pulse=True)
+    assert clock(stopped) == "0"
+    # rises at 2 ns, high for 20 ns, falls by 22.4 ns, with 0.2 ns edges
+    assert clock(pulsed) == "PWL(0 0 2.0n 0 2.2n {vsup} 22.2n {vsup} 22.4n 0)"
+    top, _ = elements(pulsed.read_text().splitlines())
+    assert ["Rclk", "clk_source", "clk_cmp", "1k"] in top
+    end = model_bench.CLOCK_RISE_NS + 2 * model_bench.CLOCK_EDGE_NS + model_bench.CLOCK_HIGH_NS
+    assert model_bench.SUPPLY_WINDOW_NS[0] > end + 50
+
+
+def test_point_decks_print_no_supply_current():
+    lines = model_bench.point_lines("p", 8, 1.2, cold=True)
+    assert not any("i(vdd)" in line for line in lines)
+
+
+def test_supply_current_of_a_known_waveform():
+    # Vdd delivers 0.9142 mA after a dip and a ringing clock pulse, written as ngspice's wrdata does
+    assert model_bench.read_supply(CASES / "model_supply_known.dat") == pytest.approx(0.9142, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_supply_garbled.dat", "non-number"),
+    ("model_supply_short.dat", "inside"),
+    ("model_supply_reversed.dat", "in place of delivering"),
+    ("model_supply_absent.dat", "not found"),
+])
+def test_supply_current_fails_on_a_bad_waveform(name, message):
+    with pytest.raises(model_bench.BenchFault, match=message):
+        model_bench.read_supply(CASES / name)

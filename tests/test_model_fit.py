@@ -24,7 +24,7 @@ TRUTH = dict(
     te_cold_k=73.0, te_per_x_k=-12.0, te_per_x2_k=11.0, te_per_v_k=-4.0,
     gamma_cold=0.016, gamma_per_x=-0.05, gamma_per_x2=0.35, gamma_per_v=0.0015,
     te_amb_excess_k=0.9, gamma_amb=0.026,
-    idd_fixed_ma=1.3, idd_trim_ma=7.7, idd_per_v=0.1, idd_amb_ma=0.94,
+    idd_fixed_ma=1.3, idd_trim_ma=7.7, idd_per_v=0.1, idd_amb_ma=0.94, idd_amb_trim_ma=0.58, idd_amb_per_v=0.17,
     rep_gain=0.995, rep_amb=3e-6,
     tau_ns=500.0, tau_pre_ns=50.0, tau_amb_ns=20.0,
 )
@@ -52,7 +52,7 @@ def forward(p, code, vdd, temp_c, cold, ibias_ua=50.0):
         core_ma=0.0,
         te_k=temp_c + KELVIN + thermal * p["te_amb_excess_k"],
         gamma_in=p["gamma_amb"],
-        idd_ma=bias * p["idd_amb_ma"] * (1 + p["idd_per_v"] * dv),
+        idd_ma=bias * (p["idd_amb_ma"] + p["idd_amb_trim_ma"] * (share(code) - 1)) * (1 + p["idd_amb_per_v"] * dv),
         rep_ratio=p["rep_amb"])
 
 
@@ -62,12 +62,17 @@ def synthetic(p):
         point = forward(p, code, vdd, p["temp_fit_c"], cold=True)
         point.update(code=code, vdd_v=vdd)
         cold.append(point)
-    return cold, forward(p, 8, 1.2, p["temp_fit_c"], cold=False)
+    supply = []
+    for code, vdd in [(0, 1.2), (8, 1.2), (15, 1.2), (8, 1.08), (8, 1.32)]:
+        for state in (True, False):
+            supply.append(dict(code=code, vdd_v=vdd, cold=state,
+                               idd_ma=forward(p, code, vdd, p["temp_fit_c"], state)["idd_ma"]))
+    return cold, forward(p, 8, 1.2, p["temp_fit_c"], cold=False), supply
 
 
 def fit_truth(truth):
-    cold, ambient = synthetic(truth)
-    return model_fit.fit(cold, ambient, truth["temp_fit_c"], truth["vdd_fit_v"], truth["ibias_fit_ua"],
+    cold, ambient, supply = synthetic(truth)
+    return model_fit.fit(cold, ambient, supply, truth["temp_fit_c"], truth["vdd_fit_v"], truth["ibias_fit_ua"],
                          truth["tau_ns"], truth["tau_pre_ns"], truth["tau_amb_ns"])
 
 
@@ -88,19 +93,52 @@ def test_fit_follows_signs():
 
 
 def test_fit_residual_shows_a_broken_trim_law():
-    cold, ambient = synthetic(TRUTH)
+    cold, ambient, supply = synthetic(TRUTH)
     cold[0]["te_k"] += 100.0
-    _, residuals = model_fit.fit(cold, ambient, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+    _, residuals = model_fit.fit(cold, ambient, supply, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
     assert residuals["fit_te_residual_k"] > 20
 
 
 def test_fit_needs_the_anchor_and_a_second_supply():
-    cold, ambient = synthetic(TRUTH)
+    cold, ambient, supply = synthetic(TRUTH)
     with pytest.raises(FitFault):
         model_fit.fit([point for point in cold if point["code"] != 8 or point["vdd_v"] != 1.2],
-                      ambient, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+                      ambient, supply, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
     with pytest.raises(FitFault):
-        model_fit.fit([point for point in cold if point["vdd_v"] == 1.2], ambient, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+        model_fit.fit([point for point in cold if point["vdd_v"] == 1.2], ambient, supply,
+                      27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+
+
+# The ambient current has its own trimmed part and slope in the truth, so a fit that borrowed the cold
+# state's would miss both.
+def test_fit_keeps_the_supply_laws_of_the_states_apart():
+    parameters, residuals = fit_truth(TRUTH)
+    assert parameters["idd_amb_trim_ma"] == pytest.approx(0.58, rel=1e-6)
+    assert parameters["idd_amb_per_v"] == pytest.approx(0.17, rel=1e-6)
+    assert parameters["idd_per_v"] == pytest.approx(0.1, rel=1e-6)
+    assert residuals["fit_idd_residual_pct"] < 1e-6
+
+
+def test_fit_residual_shows_a_stray_supply_current():
+    cold, ambient, supply = synthetic(TRUTH)
+    stray = next(point for point in supply if not point["cold"] and point["code"] == 0)
+    stray["idd_ma"] += 0.05
+    _, residuals = model_fit.fit(cold, ambient, supply, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+    assert residuals["fit_idd_residual_pct"] > 1
+
+
+def test_fit_needs_the_supply_points_of_both_states():
+    cold, ambient, supply = synthetic(TRUTH)
+    for missing in (True, False):
+        with pytest.raises(FitFault, match="cold" if missing else "ambient"):
+            model_fit.fit(cold, ambient, [point for point in supply if point["cold"] != missing],
+                          27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+    flat = [point for point in supply if point["vdd_v"] == 1.2]
+    with pytest.raises(FitFault, match="another supply"):
+        model_fit.fit(cold, ambient, flat, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
+    supply[0]["idd_ma"] = float("nan")
+    with pytest.raises(FitFault, match="not positive"):
+        model_fit.fit(cold, ambient, supply, 27.0, 1.2, 50.0, 500.0, 50.0, 20.0)
 
 
 # SETTLING
@@ -126,6 +164,35 @@ def test_time_constant_refuses_a_flat_or_garbled_trace():
         model_fit.time_constant(times, np.zeros_like(times), 20.0)
     with pytest.raises(FitFault):
         model_fit.time_constant(times, np.full_like(times, np.nan), 20.0)
+
+
+# SUPPLY-CURRENT WINDOW
+
+def test_window_mean_of_a_known_ramp():
+    times = np.arange(0, 102, 1.5)
+    values = 9.0 + 0.0002 * times  # the window ends fall between points
+    assert model_fit.window_mean(times, values, 80.0, 100.0) == pytest.approx(9.018, rel=1e-9)
+    assert model_fit.window_mean(times, -values, 80.0, 100.0) == pytest.approx(-9.018, rel=1e-9)
+
+
+def test_window_mean_refuses_an_unsettled_current():
+    times = np.arange(0, 101, 1.0)
+    values = 0.9 - 0.05 * np.exp(-(times - 22) / 30.0)
+    with pytest.raises(FitFault, match="settled"):
+        model_fit.window_mean(times, values, 80.0, 100.0)
+    assert model_fit.window_mean(times, values, 80.0, 100.0, settled=1e-2) == pytest.approx(0.9, rel=1e-2)
+
+
+@pytest.mark.parametrize("times, values, start, stop, message", [
+    (np.arange(0, 90.0, 1.0), np.ones(90), 80.0, 100.0, "inside"),
+    (np.arange(0, 101, 1.0), np.ones(101), 100.0, 80.0, "inside"),
+    (np.array([0.0, 79.0, 90.0, 101.0]), np.ones(4), 80.0, 100.0, "fewer than 3"),
+    (np.arange(0, 101, 1.0), np.where(np.arange(101) == 90, np.nan, 1.0), 80.0, 100.0, "non-finite"),
+    (np.arange(0, 101, 1.0)[::-1], np.ones(101), 80.0, 100.0, "does not increase"),
+])
+def test_window_mean_refuses_a_garbled_waveform(times, values, start, stop, message):
+    with pytest.raises(FitFault, match=message):
+        model_fit.window_mean(times, values, start, stop)
 
 
 # FIGURES AND PARAMETER FILES
