@@ -44,30 +44,46 @@ XMi3n amb cold2 vss vss sg13_lv_nmos w=6u l=0.13u
 XMi3p amb cold2 vdd vdd sg13_lv_pmos w=12u l=0.13u
 
 * REFERENCE AND REPLICA
-* Eight instances each, 11.4 um2 in all. The kit draws the length once an instance, and with four the
-* replica's error against the target had a sigma of 3.8%.
-XMref1 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref2 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref3 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref4 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref5 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref6 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref7 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMref8 rmid vref vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+* One instance a finger, 16 each, 11.4 um2 in all. The kit draws the length once an instance, and a
+* 2 nm length step of all of Mref moves the replica by 3.4%, so fewer instances left a sigma of 3.2%.
+XMref1 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref2 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref3 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref4 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref5 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref6 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref7 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref8 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref9 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref10 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref11 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref12 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref13 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref14 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref15 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMref16 rmid vref vss vss sg13_lv_nmos w=5.5u l=0.13u
 XMrc vref vcas rmid vss sg13_lv_nmos w=88u l=0.13u ng=16
 XCref vref vss cap_cmim w=60u l=60u
 
 XRrep gate repg vss rhigh w=0.5u l=7.4u b=0
 XSpre_rn gate pre repg vss sg13_lv_nmos w=4u l=0.13u
 XSpre_rp gate preb repg vdd sg13_lv_pmos w=4u l=0.13u
-XMrep1 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep2 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep3 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep4 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep5 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep6 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep7 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
-XMrep8 repmid repg vss vss sg13_lv_nmos w=11u l=0.13u ng=2
+XMrep1 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep2 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep3 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep4 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep5 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep6 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep7 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep8 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep9 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep10 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep11 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep12 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep13 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep14 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep15 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
+XMrep16 repmid repg vss vss sg13_lv_nmos w=5.5u l=0.13u
 XMrepc rep vcas_rep repmid vss sg13_lv_nmos w=352u l=0.13u ng=64  ; wide, so the regulator has headroom for its gate
 
 * REPLICA DRAIN REGULATION
