@@ -93,8 +93,11 @@ flow:
 defects:
 	sh scripts/defects.sh
 
+# at the tester's code 8 unless BUDGET_CODE gives another (-1 runs the rf bench's trim search)
+BUDGET_CODE ?= 8
+
 budget: seq
-	signoff sim $(CONFIG) budget --corner typ --schematic -j 1 --out build/sim/budget
+	signoff sim $(CONFIG) budget --corner typ --schematic -j 1 --out build/sim/budget --at budget_code=$(BUDGET_CODE)
 	cat build/sim/budget/spec/budget/typ/budget_table.txt
 
 # TESTS AND SIGN-OFF
@@ -113,7 +116,7 @@ CROSSING_CORNERS := slow_cold fast_hot_low typ_hot_high slow_hot_bcs fast_cold_w
 CROSSING_BENCHES := selftest rf stability edges
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addsuffix .$(bench),$(addprefix crossing.,$(CROSSING_CORNERS))))
 CROSSING_JOBS ?= 3
-MISMATCH_CORNERS := slow_cold fast_cold
+MISMATCH_CORNERS := typ slow_hot slow_cold fast_cold
 MISMATCH_RUNS := $(addprefix mismatch.,$(MISMATCH_CORNERS))
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 2

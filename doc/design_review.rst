@@ -281,3 +281,52 @@ Figures in this table are from both drawn cells extracted (merged netlists) unle
        bench current now ends with fault0 alone, the trim MSB stuck at 0 with fault0, and S1 never closing
        with fault2, each with pass at 0.
      - no_bench_current fault on main_typ; `make defects`; the datasheet's defect table
+
+Findings of the review of the signed-off design
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R30
+     - A start right after pd falls would fail a good die while the bias restarts, and pd during a decision
+       would end a test with the code of a missing bench current.
+     - high
+     - Not taken up yet. The part has no pd pin so far, and the sequencer's wake count and "no verdict" end
+       come with the modes work.
+     - the modes work (seq_bench cases for pd, selftest from pd = 1)
+   * - R31
+     - With the clock stopped the gate settles through Rb alone, 2.06 us after mode rises at typ, and a
+       larger Rb for Te would slow it further.
+     - high
+     - Not taken up yet, as the one-shot precharge comes with the modes work. Rb was kept: doubling Rb and
+       Rrep took 1.1 K off Te but moved the settle after mode rises from 2.02 to 4.00 us at typ (scratch
+       transient of the extracted RF path, design notes, "Margin work").
+     - the modes work (the modes rows at every corner)
+   * - R32
+     - Figures beyond the specification could not be goals, since a goal sees only rows' figures, and a
+       missed target could not stand in signoff/pending.
+     - high
+     - Each target is a row of the project's own in signoff/arl_cold_load.toml. mu and Gamma_in are held by
+       goals on spec.mu and spec.gamma_in, the model's supply-current error by a stretch row and a goal on
+       spec.model_idd, and the missed targets (Te at typ and worst, the ambient excess, the two self-test
+       margins) are binding rows listed in signoff/pending with their best figures.
+     - `signoff run signoff/arl_cold_load.toml`
+   * - R33
+     - A power-down current read at one moment would depend on how fast the mirror gates relax.
+     - medium
+     - Not taken up yet. The pd clamps and the two-window reading come with the modes work.
+     - the modes work (the pd current row at every corner)
+   * - R34
+     - The modes bench with the clock running would cost about 40 CPU minutes a corner, on top of a CI that
+       already took 163 CPU minutes.
+     - high
+     - The edges bench bisects each edge in place of sweeping it (design notes, "Edges bench"), and the CI
+       tally is written in the design notes ("CI run time").
+     - .ci/run's wall and CPU time

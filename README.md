@@ -108,7 +108,7 @@ build/layout/, and `make extract` extracts them and merges their fingers into bu
 Outside CI, `make defects` runs the self-test on two defective dies (the trim MSB stuck at 0, S1 never
 closing), each in a copy of the project, and `make budget` prints each element's share of Te at typ on the
 schematic. `make crossings` runs the rf, stability, edges and selftest benches at the crossings of the
-specification's ranges, and `make mismatch` runs 30 edges samples at slow_cold and fast_cold and prints the
+specification's ranges, and `make mismatch` runs 30 edges samples at each of the four corners and prints the
 self-test margins (doc/crossings.md). `make flow` takes the sequencer through the stock OpenROAD flow and times
 it. The datasheet's plots are made by `python3 scripts/datasheet_plots.py build/signoff/arl_cold_load --label
 RUN` from the output folder of a `signoff run` (matplotlib). Design notes are in doc/design_notes.md and the

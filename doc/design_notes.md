@@ -599,3 +599,181 @@ sign-off.
 
 Earlier rounds, on commits 358aa67, f5f09de and 2cd90e3 while other runs shared the machine, caught both layout
 faults each time and were stopped before arl_cold_load's clean pass ended.
+
+## Margin work
+
+The signed-off design had thin margins: mu of 1.069 and Gamma_in of 0.943 at 10 GHz at slow_cold, Te of
+74.1 K at typ and 87.7 K at slow_hot, and an ambient state 0.66 to 1.54 K above its physical temperature. The
+targets were mu of 1.15 or more, Gamma_in of 0.92 or less, Te of 60 K at typ and 72 K at every corner (50 K at
+typ as a stretch), and 0.5 K of ambient excess, with every row kept and abs(Gamma_opt - S11*) at 0.10 or less.
+
+We worked on a scratch bench of the RF path with the extracted core and the window's units as its ends (as
+in the noise_match bench), which gives the trim code, Te, both states' S11, the ambient excess, mu, Gamma_in
+and Gamma_opt in 20 s. Device changes were made in copies of the schematic and of the merged extraction.
+Unless a line says otherwise, its figures are at typ after the rf bench's trim search.
+
+### Budget before and after
+
+`make budget` at code 8, schematic, typ. Before is commit 301b9c7, after is the circuit below.
+
+| Contributor | Before (K) | After (K) |
+|---|---|---|
+| Lg | 28.74 | 28.41 |
+| core (Mcore) | 12.58 | 13.27 |
+| Llf with Rs | 6.39 | 2.66 |
+| Rmid | 3.22 | 3.42 |
+| cascode (Mcasc) | 2.92 | 2.74 |
+| mode buffer (with Rambf after) | 2.77 | 0.29 |
+| Ls | 2.43 | 2.27 |
+| Rb | 1.43 | 1.57 |
+| replica gate resistor (Rrep) | 1.41 | 1.55 |
+| load | 1.12 | 0.87 |
+| precharge inverter | 0.57 | 0.63 |
+| Ramb and Camb behind the open S2 | 0.59 | 0.37 |
+| sequencer | 0.42 | 0.46 |
+| bias network | 0.38 | 0.36 |
+| Cblk | 0.32 | 0.31 |
+| drain damping (Rdd, Cdd) | | 0.04 |
+| all others | 0.05 | 0.02 |
+| Te of the run | 65.35 | 59.25 |
+
+The shares add up to the run's Te with no remainder in both runs.
+
+### Causes found
+
+- mu at 10 GHz is set by the drain. There S21 is 0.0045 and |S12 S21| is 7e-6, so mu is close to 1/|S22|,
+  and |S22| was 0.921 at typ. A series R-C in the match (Cp with an 80 um rppd in series) took Gamma_in to
+  0.887 and left mu at 1.086. Without the drain's extracted wiring (214 fF, 150 fF of it to mid) the scratch
+  bench gave 1.152, and without mid's 1.134.
+- Gamma_in at 10 GHz is the port's shunt Cp with little loss behind it. A smaller Cp lowers the normalised
+  susceptance there, which lowers |Gamma_in| at the same loss.
+- The schematic reads 8 to 9 K below the extracted core at code 8. Without the extracted wiring of gate,
+  src, drain and mid, the extracted core still read 4.6 K above the schematic (72.85 against 68.21 K, both
+  at code 0), so most of the difference is not the RF wiring. The extracted devices carry the kit's
+  pre_layout = 0, which changes their overlap and fringe terms. We did not split it further.
+
+### Log
+
+One line an attempt. Te and the match at typ, mu and Gamma_in at slow_cold. Scratch lines are marked, and
+"code 8" lines are at a fixed code with no search.
+
+| # | Change | Te typ (K) | mu, Gamma_in slow_cold | S11 cold, ambient (dB) | abs(Gamma_opt - S11*) |
+|---|---|---|---|---|---|
+| 0 | circuit of 301b9c7, rf and stability benches | 74.15 (code 8) | 1.069, 0.943 | -26.3, -27.5 | 0.084 |
+| 1 | scratch, Cp with 80 um or 40 um of rppd in series | +0.9 and +2.1 at codes 9 | 1.086, 0.887 and 0.840 (typ) | -25.9, -27.1 | 0.079 |
+| 2 | scratch, Rdd 50 ohm with Cdd from drain to vss: 0.3 and 1 pF at typ (codes 6 and 3), 0.3 and 0.5 pF at slow_cold code 8 | +0.23, +1.06 at typ; -0.40, -0.52 at slow_cold | 1.152, 1.196; 1.153 and 1.267 at typ | -25.3 and -22.7 at typ | 0.064 to 0.077 |
+| 3 | scratch code 8, Rambf of 5.4 or 10.8 kohm between the buffer and the gates of S1 and S2 | -2.90, -3.08 | 1.086, 0.943 (typ) | -27.4, -27.5 | 0.097 |
+| 4 | scratch code 8, 5.4 kohm rhigh in each precharge gate | +0.67 | unchanged | -26.5, -27.5 | 0.082 |
+| 5 | scratch code 8, Llf 60 nH | -2.47 | 1.086 (typ) | -20.8, -21.9 | 0.098 |
+| 6 | scratch code 8, Rmid 0.7, 1.5 and 2 times as long | -0.39, +0.32, +0.48 | 1.102, 1.072, 1.065 (typ) | | 0.074 to 0.100 |
+| 7 | scratch code 8, S2 at 400 um and at 600 um | +3.8, +7.8 | unchanged | -23.2, -24.3 | 0.063, 0.046 |
+| 8 | scratch code 8, S1 at 320 um | +5.1 | unchanged | -23.1, -28.9 | 0.092 |
+| 9 | scratch, core and cascode 1.5 times as wide (12.2 mA at code 15), Lg 4.2 to 6 nH, Cp 0.15 to 0.49 pF, Ls 1.3 to 2.2 nH | 65.3 to 70.9 at codes 12 and 15; 72.4 at code 4 with Ls 1.6 nH | 1.084 (typ) | ambient -5.6 to -15.3 | 0.004 to 0.089 |
+| 10 | scratch, core and cascode 1.25 times as wide, Lg 6.6 to 7.4 nH, Cp 0.18 to 0.34 pF, Ls 1.3 to 1.4 nH | 64.2 to 67.6 (codes 4 to 15, 8.2 to 10.5 mA) | 1.164 to 1.168 (typ, with 2, 3 and 5) | ambient -13.5 to -19.5 | 0.049 to 0.064 |
+| 11 | scratch, Cgs 0.60 or 0.94 pF with Lg 5 or 6 nH | 69.8 to 72.0 (codes 7 to 15) | 1.086 (typ) | ambient -10.9 to -19.1 | 0.031 to 0.038 |
+| 12 | scratch code 9, Rb and Rrep twice as long | -1.07 | unchanged | -23.2 | 0.098 |
+| 13 | scratch code 9, 1 pF MIM on pre and on preb | -0.42 | unchanged | -23.5 | 0.097 |
+| 14 | scratch, 2, 3, 5 and Rmid 0.7 with the match retuned (Cp 0.25 to 0.54 pF, Lg 7.8 to 8.6 nH, Ls 1.2 to 1.4 nH, Cgs 0.07 to 0.25 pF) | 64.5 to 69.6 | 1.207, 0.898 | -18.9 to -27.3 | 0.086 to 0.106 |
+| 15 | kept: 2 (0.5 pF), 3 (10.8 kohm), 5, Rmid 0.7 times as long, Cp 0.30 pF, Lg 8.4 nH; core drawn again and extracted; rf, stability and noise_match benches | 67.59 (code 9) | 1.204, 0.894 | -26.5, -24.9 | 0.092 |
+
+Not kept, with the reason:
+- 1 costs about 1 K of Te in band for its loss at 10 GHz, and a smaller Cp (14) did the same for free.
+- 4 adds the resistors' own noise at the switches' gates.
+- 9 and 10: Te follows the core current, and the wider core needs less Lg but brings more gate capacitance,
+  so at the same current and a centred trim code it reads no lower than the present width. The wider core
+  also needs 11 to 13 mA and leaves the drain near 0.5 V at slow_hot.
+- 11: the extra gate capacitance lowers the core's transit frequency, and its noise share grows by about
+  what Lg gives back.
+- 12 moves the settle after mode rises, with the clock stopped, from 2.02 to 4.00 us at typ (scratch
+  transient of the RF path with the extracted core). The settle may not get worse until the one-shot
+  precharge is in place, so Rb stays.
+- 13 would need two 26 um MIMs in the south row for 0.4 K.
+
+With the kept circuit the settle after mode rises is 2.02 us at typ (same scratch transient), against
+2.06 us before. The rf bench at slow_hot gives 79.30 K, against 87.7 K before.
+
+### Te target
+
+Te at typ and at the worst corner stays over its target after the three directions above: the small shares
+(lines 3, 5, 6 and 15), a wider core at the same current density (9, 10) and more gate capacitance for a
+smaller Lg (11). Lg, with its fixed Q of 15, is still 28.4 K of the 59.2 K schematic budget, and the core
+12 to 13 K. The two targets are binding rows of the project's own (te_typ_target, te_worst_target) and are
+listed in signoff/pending with their best figures. The 50 K stretch row is printed.
+
+## Ambient state
+
+The ambient excess is the channel noise of S1 and S2 in triode, which the kit's model puts above thermal.
+From lines 7 and 8 of the log, with each switch's part taken as inversely proportional to its width, S2 at 200 um gives about 0.54 K of the 0.92 K at typ and S1 at 160 um about
+0.33 K. A wider switch lowers its share but adds its off capacitance to the cold state's input, and every
+width priced cost 4 to 8 K of cold Te at code 8: S2 at 400 um gave +0.65 K and S2 at 600 um +0.55 K, S1 at
+320 um +0.75 K. Rambf, which filters the mode buffer from S1 and S2, left the excess at 0.91 K, so the
+buffer's noise through S2's gate is not part of it. The cold-state costs above were taken at a fixed code
+without a retune of the match, which would win back part of them.
+
+The kept circuit gives +0.93 K at typ and +1.55 K at slow_hot (rf bench). The 0.5 K target is a binding row
+of the project's own (ambient_excess), listed in signoff/pending.
+
+## Replica sigma
+
+The CI runs of 639f10b and 2cd90e3 gave the replica a sigma of 2.2% and 3.4% on one merged core netlist,
+which both commits build byte for byte the same. The difference is the draw. signoff seeds each sample, and
+every device takes its random numbers in netlist order. acl_rf_path puts acl_load after the core, and the
+load's resistor and capacitor draw numbers of their own, so each core device got other numbers. With the load
+moved ahead of the core in a scratch copy of the new bench, every one of the old run's 30 replica errors came
+back within 0.0006%, with the extracted window in place.
+
+An operating-point copy of the edges bench, which gives the edges bench's replica errors to 0.001%, gave
+these sigmas over 300 samples at typ: 3.14% (2.91 to 3.41% at 95%) in the new setup, 3.15% in the old, and
+3.18% on the schematic. The old run's first 30 samples were the lowest of its ten blocks of 30, and the split
+of Mref and the replica into eight instances had been judged on those same 30 samples.
+
+With mismatch on one group at a time (100 samples each), Mref and the replica give 3.16% of the spread, the
+trim DAC 0.91%, the pMOS mirror 0.41% and the regulator 0.29%. A 2 nm longer Mref moves the replica by 3.4%,
+and the kit draws one length an instance.
+
+Attempts at the 5 sigma self-test margins, on the same operating-point deck over 300 samples (schematic):
+- Mref and the replica as 16 single-finger instances each (w = 5.5 um), one length draw a drawn finger, with
+  the same width, area and drawn row (kept). Sigma 2.59% (2.40 to 2.81%), nominal replica error unchanged
+  at -0.006%. The edges bench's own 30 samples gave a replica sigma of 3.31% and margins of 4.43 and 4.24
+  sigma, because those seeds are again the worst block of ten.
+- Mref at twice the current (32 instances, with Mrc, Mpo and Mpoc doubled): 2.70%, for 0.6 mA more supply.
+- Mref at four times the current (64 instances, Mpo and Mpoc 1920 um): 2.26%, for 1.8 mA more supply.
+
+A sigma from 30 samples is known only to about 13%. With the 300-sample replica sigma and the 30-sample edge
+sigma taken as independent, the upper margin comes to about 5.4 sigma, an estimate and not a run. The two
+margins are binding rows of the project's own (margin_high, margin_low) over the CI's 30 samples, listed in
+signoff/pending. The layout already drew 16 fingers of each, so the drawing did not change; the merged
+extraction now gives each instance its one finger.
+
+## Supply current of the model bench
+
+The model bench took its supply current from the operating points of its fit and test points. With the
+comparator clock stopped, the window's output latches are bistable, and the state that gmin stepping reaches
+can draw a crowbar current. Against a transient after one clock pulse, the operating points carried 32 uA
+extra at typ, code 8, and 85 to 101 uA at fast_cold (code 8, code 15 and the ambient test point).
+
+The bench now takes every supply current from a transient of its own, on KLU (model_supply.sp):
+- One clk_cmp pulse is driven through Rclk (rising at 2 ns, 0.2 ns edges, high for 20 ns).
+- The current through Vdd is averaged from 80 to 100 ns, and the two halves of that window must agree within
+  0.1%. After the falling edge the current dips by about 7 uA and recovers within about 60 ns.
+- The deck integrates with gear. With the trapezoidal rule the current through Vdd, which feeds the
+  preamplifier capacitors directly, alternated by 24 uA from one step to the next.
+- The core current does not pass through the window. Its transient value matched the operating point within
+  1 part in 50,000, so it still comes from the operating point.
+
+At typ the test point's operating points were already in a defined state, and the 3.5% error was the model's
+own law. The ambient supply current follows the trim (0.790, 0.914 and 1.022 mA at codes 0, 8 and 15) and has
+a slope of 0.17 /V against 0.11 /V in the cold state, and the model gave the ambient state neither. acl_model
+now has idd_amb_trim_ma and idd_amb_per_v, fitted from ambient transients at codes 0, 8 and 15 and at the
+ends of the supply range. The settling transients got a step limit (10 ns without pre, 5 ns with pre and to
+ambient), which pays for the new deck's 12 transients and moved tau_ns and tau_pre_ns by 0.03% at most.
+
+| Corner | idd_error_pct before / after | CPU before / after |
+|---|---|---|
+| typ | 3.52 / 0.12% | 66 / 72 s |
+| slow_hot | 4.06 / 0.03% | 55 / 55 s |
+| slow_cold | 4.24 / 0.02% | 58 / 63 s |
+| fast_cold | 11.95 / 0.09% | 54 / 64 s |
+
+These runs were of the circuit of 301b9c7. Every other figure of the bench was unchanged. The target of 2% is
+held by the stretch row model_idd and a goal on it.
