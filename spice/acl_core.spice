@@ -49,7 +49,7 @@ XMi2p cold2 cold1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMi3n amb cold2 vss vss sg13_lv_nmos w=6u l=0.13u
 XMi3p amb cold2 vdd vdd sg13_lv_pmos w=12u l=0.13u
 * The last stage's channel noise reached the gate through the gate capacitance of S1 and S2 (2.8 K of Te).
-* Rambf with that capacitance filters it, and its own noise, well above the 3 ns it adds to a state change.
+* Rambf (13 kohm) and that capacitance filter it, and Rambf's own noise, with a corner far below the band.
 XRambf amb ambf vss rhigh w=0.5u l=4u b=0
 
 * REFERENCE AND REPLICA

@@ -47,7 +47,7 @@ nominal run. The mismatch runs are `signoff sim crossings/arl_cold_load_crossing
 | Target | Runs | Parallel runs |
 |---|---|---|
 | `make crossings` | the 20 crossing cases | CROSSING_JOBS, default 3 |
-| `make mismatch` | the two sampled runs, then the margins | MISMATCH_JOBS, default 2 |
+| `make mismatch` | a sampled run at each of the four corners, then the margins | MISMATCH_JOBS, default 2 |
 | `make crossings-mismatch` | both sets on one pool, the sampled runs first | CROSSING_JOBS |
 
 The figures below come from one `make crossings-mismatch` (22 runs, 123 CPU minutes, 41 minutes on three
@@ -102,37 +102,25 @@ then, with a time constant of about 10 cycles, and an exponential fitted to the 
 about 0.56 mV from its final value at the first decision. That is the slowest case we have seen, and it is
 still within the 1 mV that the cold settle was chosen for.
 
-## Mismatch at slow_cold and fast_cold
+## Mismatch at the corners
 
-These runs are `make mismatch MISMATCH_CORES=4`, made after Mref and the replica were split into eight
-instances each, on the same extracted core as the sign-off configuration. The crossing tables above were run
-before that split, when each was four instances of twice the width. The split changes neither the devices'
-total sizes nor the drawing, only how the tool draws their mismatch, so the nominal figures above stand, but
-those cases were not run again.
+These runs are `make mismatch MISMATCH_CORES=2` on commit cc97088, with both drawn cells extracted and Mref
+and the replica as 16 single-finger instances each (doc/design_notes.md, "Replica sigma"). The crossing tables
+above were run on earlier circuits and were not run again.
 
 | 30 samples | slow_cold | fast_cold |
 |---|---|---|
-| upper edge, mean - 3 sigma to mean + 3 sigma | 11.78 to 18.35% | 12.48 to 19.44% |
-| lower edge, mean - 3 sigma to mean + 3 sigma | -18.53 to -11.51% | -18.87 to -10.01% |
-| replica error, mean (sigma) | -0.62% (2.25%) | 0.10% (2.22%) |
-| upper margin, edge_high - rep_error, mean (sigma) | 15.68% (2.65%) | 15.86% (2.51%) |
-| upper margin, mean/sigma | 5.93 | 6.32 |
-| lower margin, rep_error - edge_low, mean (sigma) | 14.40% (2.78%) | 14.54% (3.08%) |
-| lower margin, mean/sigma | 5.19 | 4.72 |
+| upper edge, mean - 3 sigma to mean + 3 sigma | 11.96 to 17.16% | 12.83 to 18.32% |
+| lower edge, mean - 3 sigma to mean + 3 sigma | -17.41 to -13.27% | -17.44 to -12.51% |
+| replica error, mean (sigma) | 0.57% (2.88%) | 1.26% (2.79%) |
+| upper margin, edge_high - rep_error, mean (sigma) | 13.99% (2.84%) | 14.31% (2.58%) |
+| upper margin, mean/sigma | 4.93 | 5.56 |
+| lower margin, rep_error - edge_low, mean (sigma) | 15.91% (2.77%) | 16.24% (2.71%) |
+| lower margin, mean/sigma | 5.75 | 5.99 |
 
-Both edge rows are met at both corners, and each margin's mean is more than 4 sigma above zero. The replica's
-own error still sets most of the margins' sigma (2.2% against 1.1 to 1.5% for the edges). A sigma from 30
-samples is known only to about 13% (1 sigma), so the least margin, 4.72 sigma at fast_cold, could be as low
-as about 4.2 sigma with that uncertainty.
-
-Before the split, each of Mref and the replica was four instances, which the tool gave four draws of
-mismatch for a device that the drawing spreads over eight groups across the array. That run gave a replica
-sigma of 3.9% and margins of 3.6 to 3.8 sigma at both corners, below the 4 sigma. Eight instances, one for each
-group of the common-centroid row, match the drawing (doc/design_notes.md, "Replica error against the target current").
-
-CI runs the same edges bench at typ with its own samples. In the run of this revision it gave an upper edge of
-12.31 to 18.88%, a lower edge of -18.36 to -10.89%, a replica error of -0.11% (sigma 2.19%), and margins of
-6.39 and 5.09 sigma.
+Both edge rows are met at both corners. The upper margin at slow_cold is just under the 5 sigma that the
+margin target asks for, and the other three are over it. The replica's own error sets most of the margins'
+sigma (2.8% against 0.7 to 0.9% for the edges). A sigma from 30 samples is known only to about 13% (1 sigma).
 
 ## Open points
 
@@ -140,7 +128,8 @@ CI runs the same edges bench at typ with its own samples. In the run of this rev
   above it.
 - The ambient state's Te is 1.04 to 1.74 K above the physical temperature at the 70 C crossings, more than the
   1 K expected of a passive termination. No row covers it.
-- mu is least at 10 GHz at every crossing (1.069 at slow_cold), at the end of the swept range.
+- mu was least at 10 GHz at every crossing (1.069 at slow_cold) before the drain damping was added, and the
+  crossings were not run again since.
 
 Only the four benches above were run at the crossings. The supply, noise_match and model benches were not, and
-the mismatch runs cover slow_cold and fast_cold alone (CI samples typ).
+the mismatch runs of the current circuit cover slow_cold and fast_cold (CI samples typ).

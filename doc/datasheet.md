@@ -170,38 +170,38 @@ V the best code is 8 at typ, 5 at the slow corners and 9 at fast_cold. Te hardly
 
 The budget bench splits the cold state's Te at 1.4 GHz into each element's share from ngspice's noise
 contributions. It runs on the schematic (`make budget`, which is `signoff sim signoff/arl_cold_load.toml
-budget --corner typ --schematic`), where the devices keep their names. The schematic alone trims to code 0,
-so the table gives that code and code 8 (`--at budget_code=8`). The shares add up to the run's Te with no
-remainder.
+budget --corner typ --schematic --at budget_code=8`), where the devices keep their names, at the tester's
+code 8. The shares add up to the run's Te with no remainder. The first column is the circuit of commit
+301b9c7, before the margin work, and the second the circuit of this release.
 
-| Contributor | Code 0, schematic (K) | Code 8, schematic (K) |
+| Contributor | Code 8 before (K) | Code 8 now (K) |
 |---|---|---|
-| Lg | 30.69 | 28.74 |
-| Ls | 2.56 | 2.43 |
-| Llf with Rs | 6.00 | 6.39 |
-| Cblk | 0.34 | 0.32 |
-| Ramb and Camb behind the open S2 | 0.55 | 0.59 |
-| S1 and S2 | 0.01 | 0.01 |
-| core (Mcore) | 13.28 | 12.58 |
-| cascode (Mcasc) | 3.13 | 2.92 |
-| Rmid | 3.37 | 3.22 |
-| Rb | 1.44 | 1.43 |
-| replica gate resistor | 1.42 | 1.42 |
-| precharge gates and their inverter | 0.57 | 0.58 |
-| mode buffer | 2.66 | 2.77 |
-| load (Rload, Cdec) | 1.02 | 1.12 |
-| bias network | 0.36 | 0.38 |
-| sequencer (pre output) | 0.43 | 0.42 |
-| Cp, Cgs, Cmid, window | 0.04 | 0.04 |
-| Te | 67.87 | 65.35 |
+| Lg | 28.74 | 28.41 |
+| core (Mcore) | 12.58 | 13.27 |
+| Llf with Rs | 6.39 | 2.66 |
+| Rmid | 3.22 | 3.42 |
+| cascode (Mcasc) | 2.92 | 2.74 |
+| mode buffer (now with Rambf) | 2.77 | 0.29 |
+| Ls | 2.43 | 2.27 |
+| Rb | 1.43 | 1.57 |
+| replica gate resistor | 1.41 | 1.55 |
+| load (Rload, Cdec) | 1.12 | 0.87 |
+| precharge gates and their inverter | 0.58 | 0.63 |
+| Ramb and Camb behind the open S2 | 0.59 | 0.37 |
+| sequencer (pre output) | 0.42 | 0.46 |
+| bias network | 0.38 | 0.36 |
+| Cblk | 0.32 | 0.31 |
+| drain damping (Rdd, Cdd) | | 0.04 |
+| S1, S2, Cp, Cgs, Cmid, window | 0.05 | 0.02 |
+| Te | 65.35 | 59.25 |
 
-On the extracted core at code 8 the rf bench gives 73.0 K at 1.4 GHz at typ (te_1g4_k of the CI run of
-2cd90e3), 7.6 K above the schematic at code 8. The budget cannot be split on the extracted netlists, whose
-devices signoff renumbers.
+The extracted core reads 8 to 9 K above the schematic at the same code. The budget cannot be split on the
+extracted netlists, whose devices signoff renumbers.
 
-The cap_cmim model has a series resistor, which is why the capacitors make a little noise. Lg is almost half of
-Te. The mode buffer's last nMOS (2.66 K) reaches the port through the gate capacitance of S1 and S2, and a
-decoupling capacitor on amb or a wider device would cut it. Llf with Rs costs 6 K against the 4 K planned.
+Lg is now almost half of Te, and its Q of 15 is fixed. Rambf (13.3 kohm of rhigh at typ) and the gate
+capacitance of S1 and S2 filter the mode buffer's noise, and Llf at 60 nH halves the port shunt's share.
+Doubling Rb and the replica's gate resistor would take off another 1.1 K but would double the settle time
+after mode rises, so both stay until the state change gets a precharge of its own.
 
 ## Real-number model
 

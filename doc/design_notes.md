@@ -662,8 +662,8 @@ One line an attempt. Te and the match at typ, mu and Gamma_in at slow_cold. Scra
 | 0 | circuit of 301b9c7, rf and stability benches | 74.15 (code 8) | 1.069, 0.943 | -26.3, -27.5 | 0.084 |
 | 1 | scratch, Cp with 80 um or 40 um of rppd in series | +0.9 and +2.1 at codes 9 | 1.086, 0.887 and 0.840 (typ) | -25.9, -27.1 | 0.079 |
 | 2 | scratch, Rdd 50 ohm with Cdd from drain to vss: 0.3 and 1 pF at typ (codes 6 and 3), 0.3 and 0.5 pF at slow_cold code 8 | +0.23, +1.06 at typ; -0.40, -0.52 at slow_cold | 1.152, 1.196; 1.153 and 1.267 at typ | -25.3 and -22.7 at typ | 0.064 to 0.077 |
-| 3 | scratch code 8, Rambf of 5.4 or 10.8 kohm between the buffer and the gates of S1 and S2 | -2.90, -3.08 | 1.086, 0.943 (typ) | -27.4, -27.5 | 0.097 |
-| 4 | scratch code 8, 5.4 kohm rhigh in each precharge gate | +0.67 | unchanged | -26.5, -27.5 | 0.082 |
+| 3 | scratch code 8, Rambf of 6.8 or 13.3 kohm between the buffer and the gates of S1 and S2 | -2.90, -3.08 | 1.086, 0.943 (typ) | -27.4, -27.5 | 0.097 |
+| 4 | scratch code 8, 6.8 kohm rhigh in each precharge gate | +0.67 | unchanged | -26.5, -27.5 | 0.082 |
 | 5 | scratch code 8, Llf 60 nH | -2.47 | 1.086 (typ) | -20.8, -21.9 | 0.098 |
 | 6 | scratch code 8, Rmid 0.7, 1.5 and 2 times as long | -0.39, +0.32, +0.48 | 1.102, 1.072, 1.065 (typ) | | 0.074 to 0.100 |
 | 7 | scratch code 8, S2 at 400 um and at 600 um | +3.8, +7.8 | unchanged | -23.2, -24.3 | 0.063, 0.046 |
@@ -674,7 +674,10 @@ One line an attempt. Te and the match at typ, mu and Gamma_in at slow_cold. Scra
 | 12 | scratch code 9, Rb and Rrep twice as long | -1.07 | unchanged | -23.2 | 0.098 |
 | 13 | scratch code 9, 1 pF MIM on pre and on preb | -0.42 | unchanged | -23.5 | 0.097 |
 | 14 | scratch, 2, 3, 5 and Rmid 0.7 with the match retuned (Cp 0.25 to 0.54 pF, Lg 7.8 to 8.6 nH, Ls 1.2 to 1.4 nH, Cgs 0.07 to 0.25 pF) | 64.5 to 69.6 | 1.207, 0.898 | -18.9 to -27.3 | 0.086 to 0.106 |
-| 15 | kept: 2 (0.5 pF), 3 (10.8 kohm), 5, Rmid 0.7 times as long, Cp 0.30 pF, Lg 8.4 nH; core drawn again and extracted; rf, stability and noise_match benches | 67.59 (code 9) | 1.204, 0.894 | -26.5, -24.9 | 0.092 |
+| 15 | kept: 2 (0.5 pF), 3 (13.3 kohm), 5, Rmid 0.7 times as long, Cp 0.30 pF, Lg 8.4 nH; core drawn again and extracted; rf, stability and noise_match benches | 67.59 (code 9) | 1.204, 0.894 | -26.5, -24.9 | 0.092 |
+
+The rhigh values are from an operating point of the kit's rhigh at typ: 13.3 kohm at 4 um and 24.3 kohm at
+7.4 um (Rb), so about 6.8 kohm at 2 um on the same line. Rdd reads 49 ohm.
 
 Not kept, with the reason:
 - 1 costs about 1 K of Te in band for its loss at 10 GHz, and a smaller Cp (14) did the same for free.
