@@ -1,4 +1,4 @@
-* acl_window edges against a bench current swept into rep
+* acl_window edges against a bench current searched into rep
 
 .param ibias_nominal = 50u
 

@@ -1,4 +1,4 @@
-* acl_window alone: edges against a bench current swept into rep, fed as the core feeds it
+* acl_window alone: edges against a bench current searched into rep, fed as the core feeds it
 
 .param ibias_nominal = 50u
 

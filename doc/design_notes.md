@@ -553,6 +553,80 @@ as in the edges bench, with which it shares benches/edge_sweep.inc. With the cor
 and the edges bench gave the same edges at typ on the schematic (-14.622% and 15.378%), and the ladder's
 current was 0.36% above I_T/12 in both.
 
+## Edge search
+
+The edges and window benches used to find each edge by ramping the bench current by 0.5% of I_T a decision,
+36 decisions a ramp and 76 in all (3.04 us of transient). Almost all of the time goes to the clock edges,
+about 128 timepoints a decision, of which some 50 fall in the nanosecond after clk_cmp rises and 42 after the
+read edge, so the cost follows the number of decisions. A sample took 118 to 142 CPU seconds (edges at
+slow_cold) and 88 to 104 s (window at typ). The figures were also quantised to the step. Both typ samples of
+the edges bench gave edge_high = 16.378%, and signoff could not show mismatch acting on that row.
+
+benches/edge_sweep.inc keeps the static sweep, the cascode, the clock through sg13g2_buf_2 and the read
+flops, and replaces each ramp with a successive-approximation search about that edge's static crossing:
+
+- The bench current is target times v(low) or v(high), the voltages of two 1 pF hold nodes, and it reaches
+  rep through the same cascode. Both holds are zero during the static sweep, and alter sets them to the
+  static crossings before the transient.
+- 0.5 ns after each read edge, a 1 ns current pulse moves the hold by one step. The hold moves up while the
+  read flop reports the current below the edge, and down otherwise. The first step is 1.125% of I_T, each
+  later step is 1.6 times smaller, and there are 9 decisions, so the search spans 3% of I_T either side of
+  the static crossing.
+- One unread decision comes before the lower search, because the first decision after the operating point
+  has none of the comparators' kickback. Without it, that decision misjudged the edge by up to 0.36%. After
+  the last lower decision rep is handed to the upper search, and a second unread decision gives the upper
+  preamplifier time to recover from saturation.
+- The edge is the current that the search ends on, which is within 3%/1.6^9 = 0.044% of I_T of the
+  comparator's threshold. A search that ends within its last step of either end of the range has taken every
+  step in one direction. The bench then prints an Error line, and that voids the run.
+
+The transient now lasts 20 decisions (0.80 us). A decision costs about 160 timepoints, because the output
+latches and read flops now switch at about every other decision.
+
+The steps shrink by 1.6 rather than 2 because the preamplifiers settle slowly. A decision still sees part of
+the previous current. Scratch runs alternated a current 1% or 3% from the edge with a fine ramp. The threshold
+that the ramp found moved by 0.09 of the step at typ, by the same amount for steps from above and from below, and by
+0.14 at slow_hot. A binary search cannot recover from such an error, which would reach 0.2% of I_T after its
+first step. With a ratio of 1.6 the later steps can make up an error of two thirds of a step, which covers
+a settling residue of up to 0.25 of the previous step in a first-order model.
+
+Over the runs below, at slow_hot and fast_cold and at the five crossings of
+crossings/arl_cold_load_crossings.toml, the searched edges lay between 0.73% below and 0.37% above their
+static crossings, so the 3% range leaves more than 2.2% in hand.
+
+We took the reference from the old sweep with a step of 0.025% and 80 decisions a ramp, each ramp starting 1%
+below that run's old edge. This reference reads to within 0.0125%. Below are the extracted blocks, with the
+old sweep, the reference and the search:
+
+| Run | edge_low, old | reference | search | search - reference | edge_high, old | reference | search | search - reference |
+|---|---|---|---|---|---|---|---|---|
+| edges, typ, nominal | -15.122 | -15.278 | -15.294 | -0.016 | 15.378 | 15.047 | 15.047 | -0.000 |
+| edges, typ, sample 1 | -13.622 | -13.629 | -13.641 | -0.013 | 16.378 | 16.497 | 16.496 | -0.001 |
+| edges, typ, sample 2 | -14.122 | -14.028 | -14.047 | -0.018 | 16.378 | 16.497 | 16.472 | -0.024 |
+| edges, slow_cold, nominal | -15.621 | -15.527 | -15.520 | +0.008 | 14.379 | 14.473 | 14.458 | -0.015 |
+| edges, slow_cold, sample 1 | -13.621 | -13.852 | -13.846 | +0.006 | 16.379 | 16.098 | 16.079 | -0.019 |
+| edges, slow_cold, sample 2 | -14.121 | -14.152 | -14.152 | +0.001 | 16.379 | 16.098 | 16.096 | -0.002 |
+| window, typ, nominal | -15.122 | -15.203 | -15.213 | -0.010 | 15.377 | 15.171 | 15.181 | +0.010 |
+| window, typ, sample 1 | -15.622 | -15.479 | -15.493 | -0.014 | 15.378 | 15.171 | 15.176 | +0.005 |
+| window, typ, sample 2 | -15.122 | -15.028 | -15.029 | -0.001 | 14.877 | 14.846 | 14.822 | -0.025 |
+
+Every searched edge is within 0.025% of I_T of the reference. The old edges differed from it by up to 0.33%,
+which is half a step plus the lag of the ramp, so the edge rows of the next CI run can move by about as much.
+ladder_error_pct, edge_low_dc_pct and edge_high_dc_pct are the same as before to every printed digit.
+rep_error_pct moved by +0.007 to +0.009%, because its average now spans the shorter transient, and the
+margins follow the edges.
+
+CPU time of one sample (`/usr/bin/time` around `signoff sim ... -j 1`, in two rounds with the old and new
+benches run side by side, while other work loaded the machine):
+
+| Bench | Old | New | Newton iterations of the transient, old and new |
+|---|---|---|---|
+| edges, slow_cold, nominal | 118 to 142 s | 42 to 54 s | 46,272 and 14,778 |
+| window, typ, nominal | 88 to 104 s | 28 to 39 s | 44,179 and 14,500 |
+
+Each round ran 2.65 to 2.92 times faster, and the iteration counts, which the machine's load does not change,
+fell by 3.1 times.
+
 ## noise_match stalled on the extracted window
 
 The first CI run with both cells drawn (commit 358aa67) was stopped, because noise_match would have run
