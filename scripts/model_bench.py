@@ -228,7 +228,7 @@ def deck_head(title, settings, options, pulse=False):
     ]
 
 
-def point_lines(tag, code, vdd, cold):
+def state_lines(tag, code, vdd, cold):
     state = 1 if cold else 0
     return [
         f"* {tag}",
@@ -239,6 +239,11 @@ def point_lines(tag, code, vdd, cold):
         "alterparam pre0=0",
         "alterparam pre1=0",
         "reset",
+    ]
+
+
+def point_lines(tag, code, vdd, cold):
+    return state_lines(tag, code, vdd, cold) + [
         "op",
         "let core_ma = 1000*i(vcore)",
         f"let rep_ratio = {RATIO}",
@@ -270,16 +275,7 @@ def settle_lines(tag, vdd, pre, stop_ns, step_ns, to_ambient=False):
 
 
 def supply_lines(tag, code, vdd, cold):
-    state = 1 if cold else 0
-    return [
-        f"* {tag}",
-        f"alterparam code={code}",
-        f"alterparam vsup={vdd}",
-        f"alterparam cold0={state}",
-        f"alterparam cold1={state}",
-        "alterparam pre0=0",
-        "alterparam pre1=0",
-        "reset",
+    return state_lines(tag, code, vdd, cold) + [
         "save i(vdd)",
         f"tran 1n {SUPPLY_WINDOW_NS[1]}n 0 {SUPPLY_STEP_NS}n",
         f"wrdata {tag}_supply.dat i(vdd)",

@@ -76,7 +76,7 @@ The layout pictures are made by `make layout-png` from the GDS that `make layout
 | Cell | File | Contents |
 |---|---|---|
 | acl_match | spice/acl_match.spice | DC block, shunt Cp, series Lg, low-frequency shunt Rs + Llf |
-| acl_core | spice/acl_core.spice, layout/acl_core.py | core and cascode with Cgs, cascode-node damping, bias mirror with trim DAC, Rb with precharge, replica with its drain regulator, ladder mirror and cascode, S1, S2 with Ramb and Camb |
+| acl_core | spice/acl_core.spice, layout/acl_core.py | core and cascode with Cgs, cascode-node and drain damping, bias mirror with trim DAC, Rb with precharge, replica with its drain regulator, ladder mirror and cascode, S1, S2 with Ramb and Camb, mode buffer with its filter Rambf |
 | acl_load | spice/acl_load.spice | 50 ohm rppd drain load and decoupling |
 | acl_window | spice/acl_window.spice, layout/acl_window.py | Rrep as 12 strings of 20 units, 23-unit ladder, preamplifiers on nbias, two StrongARM comparators with latches, bias-presence check and output gates |
 | acl_seq | rtl/acl_seq.sv | self-test sequencer, synthesised onto sg13g2_stdcell by rtl/acl_seq.tcl |
@@ -107,7 +107,7 @@ both drawn cells extracted and print their figures. `make core` runs the core be
 build/layout/, and `make extract` extracts them and merges their fingers into build/extracted/CELL_merged.spice.
 Outside CI, `make defects` runs the self-test on two defective dies (the trim MSB stuck at 0, S1 never
 closing), each in a copy of the project, and `make budget` prints each element's share of Te at typ on the
-schematic. `make crossings` runs the rf, stability, edges and selftest benches at the crossings of the
+schematic at code 8. `make crossings` runs the rf, stability, edges and selftest benches at the crossings of the
 specification's ranges, and `make mismatch` runs 30 edges samples at each of the four corners and prints the
 self-test margins (doc/crossings.md). `make flow` takes the sequencer through the stock OpenROAD flow and times
 it. The datasheet's plots are made by `python3 scripts/datasheet_plots.py build/signoff/arl_cold_load --label

@@ -260,7 +260,9 @@ on, so the model settles more slowly after pre than the transistors.
 acl_core is drawn by layout/acl_core.py with the kit's PCells: 458.2 x 214.0 um, 98,061 um2. The RF core and
 cascode sit on the west side, Mref and the replica interleaved in one common-centroid row in the centre, the
 bench-current mirror, trim DAC and ladder mirror in a common-centroid array on the east side, and the mode
-switches on the south side. The inductors are outside the core.
+switches on the south side. Cmid stands above the core, with the drain damping (Cdd and Rdd) west of it on
+the drain pin's Metal5, and Rambf sits in the south row beside Rb and the replica's gate resistor. The
+inductors are outside the core.
 
 ![acl_core layout](acl_core_layout.png)
 
