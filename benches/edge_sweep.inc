@@ -37,12 +37,15 @@ Bsearch sweep vss I = {target}*(v(low)*(1 - v(phase)) + v(high)*v(phase))
 * sweep and are set to the static crossings before the transient. After each read, update moves the
 * current one step up or down as the read flop says. phase hands rep to the upper search after the last
 * lower decision, and the decision that follows is left unread while the upper preamplifier settles.
+* Each hold capacitor sits on its centre source, not on vss. Where the operating point fails, ngspice's
+* transient operating point starts every capacitor from zero, and a hold to vss was left far below its
+* centre (0.742 against 0.848 at typ, sample 7), so the search ran out of range.
 Vlow_centre low_centre vss 0
 Vhigh_centre high_centre vss 0
 Rlow_hold low low_centre 1e12
-Clow_hold low vss {hold}
+Clow_hold low low_centre {hold}
 Rhigh_hold high high_centre 1e12
-Chigh_hold high vss {hold}
+Chigh_hold high high_centre {hold}
 Vphase phase vss PWL(0 0 {handover} 0 {handover + update_width} 1)
 Vupdate update vss PULSE(0 1 {update_start} {edge} {edge} {update_width - edge} {decision})
 Blow_update vss low I = {hold*first_step/update_width}*v(update)*(2*v(lo_read)/{vdd} - 1)

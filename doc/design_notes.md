@@ -627,6 +627,14 @@ benches run side by side, while other work loaded the machine):
 Each round ran 2.65 to 2.92 times faster, and the iteration counts, which the machine's load does not change,
 fell by 3.1 times.
 
+The first CI run with the search (commit 4fb07d0) lost typ sample 7 of the edges bench. Its transient's
+operating point failed every gmin and source stepping, and ngspice's transient operating point then starts
+from zero, which left the hold capacitors, then tied to vss, at 0.742 and 1.005 in place of their centres of
+0.848 and 1.149. Both searches ran to the end of their range, and the bench voided the sample as it should.
+Each hold capacitor now sits on its centre source, so it starts with no voltage across it on either path. The
+same sample's deck then gave -15.758% and 14.369%, and sample 6, whose operating point converged, gave every
+figure to the printed digit as before.
+
 ## noise_match stalled on the extracted window
 
 The first CI run with both cells drawn (commit 358aa67) was stopped, because noise_match would have run
