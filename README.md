@@ -27,43 +27,52 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner |
 |---|---|---|---|---|
-| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.1 K (code 8) | 87.7 K (slow_hot) |
-| s11_cold, worst in band after trim | -12 dB | -18.4 dB | -26.3 dB | -25.8 dB (slow_hot) |
-| s11_ambient, worst in band | -12 dB | -27.6 dB | -27.5 dB | -24.2 dB (fast_cold) |
-| mu, 0.1 to 10 GHz, every code | above 1 | 1.162 | 1.082 | 1.069 (slow_cold) |
-| gamma_in with the load, 0.1 to 10 GHz | below 1 | 0.968 | 0.938 | 0.943 (slow_cold) |
-| te_supply, 1.08 to 1.32 V at 27 C | 20 K | 1.49 K | 1.41 K | (typ only) |
-| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 11.8 to 18.4% | (typ only) |
-| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -17.4 to -12.8% | (typ only) |
-| idd, largest state | 14 mA | 9.01 mA | 9.01 mA | (typ only; 8.75 to 9.22 mA over the corners) |
-| main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner |
-| model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.78 K (slow_cold) |
+| te, worst over 1.35 to 1.45 GHz | 210 K | 63.0 K (code 0) | 67.6 K (code 9) | 79.3 K (slow_hot) |
+| s11_cold, worst in band after trim | -12 dB | -19.2 dB | -26.5 dB | -25.2 dB (slow_hot) |
+| s11_ambient, worst in band | -12 dB | -24.9 dB | -24.9 dB | -20.5 dB (slow_hot) |
+| mu, 0.1 to 10 GHz, every code | above 1 | 1.239 | 1.211 | 1.193 (fast_cold) |
+| gamma_in with the load, 0.1 to 10 GHz | below 1 | 0.950 | 0.897 | 0.902 (fast_cold) |
+| te_supply, 1.08 to 1.32 V at 27 C | 20 K | not run | 1.07 K | (typ only) |
+| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 12.4 to 17.5% | (typ only) |
+| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -17.4 to -13.1% | (typ only) |
+| idd, largest state | 14 mA | not run | 9.01 mA | (typ only; 8.75 to 9.22 mA over the corners) |
+| main_typ and main, self-test from mode = 0 at code 8 | pass | not run | pass | pass at every corner |
+| model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.81 K (slow_cold) |
 | seq_bench and seq_reset, sequencer around the model | 0 | | 0 and 0 | (no corner) |
 | flow_setup, flow_hold, flow_route, routed sequencer | 0 ns, 0 ns, 0 | | 0.98 ns, 0.12 ns, 0 | (slow and fast, 5% derate) |
-| te_core, core bench of signoff/acl_core.toml | 210 K | 68.9 K (code 0) | 74.4 K (code 8) | 87.8 K (slow_hot) |
-| window_edge_high, window bench of signoff/acl_window.toml, mean and 3 sigma of 30 samples | 7 to 23% | 11.6 to 19.2% | 11.7 to 18.9% | (typ only) |
+| te_core, core bench of signoff/acl_core.toml | 210 K | not run | 67.9 K (code 9) | 79.5 K (slow_hot) |
+| window_edge_high, window bench of signoff/acl_window.toml, mean and 3 sigma of 30 samples | 7 to 23% | not run | 11.8 to 18.6% | (typ only) |
+
+The targets beyond the specification are rows and goals of the project's own in signoff/arl_cold_load.toml.
+
+| Target | Bound | Extracted, typ | Extracted, worst corner | State |
+|---|---|---|---|---|
+| mu, goal on spec.mu | 1.15 or more | 1.211 | 1.193 (fast_cold) | met |
+| Gamma_in, goal on spec.gamma_in | 0.92 or less | 0.897 | 0.902 (fast_cold) | met |
+| abs(Gamma_opt - S11*), goal on spec.noise_match | 0.10 or less | 0.092 | 0.093 (slow_hot) | met |
+| model's supply-current error, goal on spec.model_idd | 2% or less | 0.12% | 0.12% (typ) | met |
+| te_typ_target | 60 K at typ | 67.6 K | | missed, pending |
+| te_worst_target | 72 K | 67.6 K | 79.3 K (slow_hot) | missed, pending |
+| te_target_stretch | 50 K at typ | 67.6 K | | missed (stretch) |
+| ambient_excess, ambient Te less physical temperature | 0.5 K | 0.93 K | 1.55 K (slow_hot) | missed, pending |
+| margin_high, upper self-test margin over 30 samples | 5 sigma | 5.31 sigma (13.95%, sigma 2.63%) | (slow_cold 4.93, fast_cold 5.56 sigma) | met at typ (row margin_high) |
+| margin_low, lower self-test margin over 30 samples | 5 sigma | 6.21 sigma (16.28%, sigma 2.62%) | (slow_cold 5.75, fast_cold 5.99 sigma) | met at typ (row margin_low) |
 
 | Reported figure | Extracted, typ | Extracted, range over the corners |
 |---|---|---|
-| abs(Gamma_opt - S11*) at 1.4 GHz (stretch row, at most 0.10) | 0.084 | 0.081 to 0.087 |
-| Te of the ambient state less its physical temperature | 0.92 K | 0.66 to 1.54 K |
-| upper self-test margin (edge_high - rep_error), 30 samples | 14.8%, 4.2 sigma | |
-| lower self-test margin (rep_error - edge_low), 30 samples | 15.4%, 4.6 sigma | |
-| replica error against the target current, 30 samples | +0.25%, sigma 3.4% | |
-| trim code found at 27 C and 1.20 V | 8 | 5 to 9 |
+| replica error against the target current, 30 samples | +1.02%, sigma 2.76% | |
+| trim code found at 27 C and 1.20 V | 9 | 8 (slow_hot, slow_cold, fast_cold) to 9 |
 | core area (acl_core.area_um2) | 98,061 um2 | |
 | window area (acl_window.area_um2) | 35,671 um2 | |
 
-The extracted figures come from the CI run of commit 2cd90e3 (`.ci/run` on a clean clone, which runs `signoff
-run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml). The schematic figures
-come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit db616d7, whose circuits are those of
-2cd90e3, except window_edge_high, which was run on the window's schematic of commit be6c27f, before its
-bias-presence check and output gates were added. The match is tuned for the drawn core, so the schematic
-alone trims to code 0. The later CI run of commit e0e27b3, after the solver changes of the rf, supply and
-model benches, gave the same figure in every row but model_te, which moved in its fifth digit (0.604131 K
-against 0.604188 K at slow_hot). The self-test margins at slow_cold and fast_cold, and the crossings of the ranges, are
-in doc/crossings.md and predate the drawn window. Open items are listed by `signoff run` and in
-signoff/pending, which is empty.
+The extracted figures come from the CI run of commit 04859f5 (`.ci/run` on a clean clone with an empty HOME,
+which runs `signoff run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml). The
+schematic figures come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit 81947b1, whose
+circuits are those of 04859f5. The match is tuned for the drawn core, so the schematic alone trims to code 0.
+The margins at slow_cold and fast_cold come from `make mismatch` (doc/crossings.md). Open items are listed by
+`signoff run` and in signoff/pending: the two Te targets and the ambient excess, each missed after three
+recorded attempts (doc/design_notes.md). The self-test margins meet 5 sigma in the CI's 30 samples at typ, and
+the upper one reads 4.93 sigma in the 30 samples of `make mismatch` at slow_cold, which no row covers.
 
 ![acl_core layout](doc/acl_core_layout.png)
 

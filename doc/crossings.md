@@ -104,8 +104,11 @@ still within the 1 mV that the cold settle was chosen for.
 
 ## Mismatch at the corners
 
-These runs are `make mismatch MISMATCH_CORES=2` on commit cc97088, with both drawn cells extracted and Mref
-and the replica as 16 single-finger instances each (doc/design_notes.md, "Replica sigma"). The crossing tables
+These runs are `make mismatch MISMATCH_CORES=2` on commit 81947b1, whose circuits are those of this
+revision, with both drawn cells extracted and Mref and the replica as 16 single-finger instances each
+(doc/design_notes.md, "Replica sigma"). That commit still swept each edge in 0.5% steps, so its edges are
+quantised to the step and may sit up to about 0.3% of I_T from the searched ones (design notes, "Edge
+search"). Only slow_cold and fast_cold were run; typ is the CI run's 30 samples, and slow_hot was not run. The crossing tables
 above were run on earlier circuits and were not run again.
 
 | 30 samples | slow_cold | fast_cold |

@@ -1,7 +1,7 @@
 # arl-cold-load datasheet
 
 arl-cold-load is an active cold load for IHP SG13G2. It is the cold calibration state of a 1.4 GHz radiometer
-receiver: its RF port emits an available noise temperature of 67 to 88 K over 1.35 to 1.45 GHz across the
+receiver: its RF port emits an available noise temperature of 62 to 79 K over 1.35 to 1.45 GHz across the
 corners, well below the ambient temperature of a passive load. A cascoded common-source sg13_lv nMOS with
 inductive source degeneration looks into the receiver. Its bias and degeneration put the optimum noise
 reflection close to S11*, and its drain sees a 50 ohm rppd load, so the wave that leaves the input is mostly
@@ -55,56 +55,62 @@ The sign-off corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 70 C, wcs
 figures use their extractions (capacitance only, one device for each schematic transistor) with the other
 blocks as schematics with estimated wire loads.
 
-The extracted figures come from the CI run of commit 2cd90e3 (`.ci/run` on a clean clone, which ran `signoff
-run` on each configuration to SIGNOFF PASS). The schematic figures come from `signoff sim CONFIG BENCH
---corner typ --schematic` on commit db616d7, whose circuits are those of 2cd90e3, and window_edge_high's from
-the window's schematic of commit be6c27f, before its bias-presence check was added. The match is tuned for
-the extracted core, so the schematic alone trims to code 0. The later CI run of commit e0e27b3, after the solver
-changes of the rf, supply and model benches, gave the same figure in every row but model_te, which moved in
-its fifth digit (0.604131 K against 0.604188 K at slow_hot). The model figures come from
-the earlier CI run of commit 639f10b, before the window was drawn, with the model parameter files of that run
-(model/params). The model figures are the model's outputs with those parameters at code 8 and the corner's own
-supply and temperature, and they are given at 1.4 GHz, where the rows take the worst over the band.
+The extracted figures come from the CI run of commit 04859f5 (`.ci/run` on a clean clone with an empty HOME,
+which ran `signoff run` on each configuration). The schematic figures come from `signoff sim CONFIG BENCH
+--corner typ --schematic` on commit 81947b1, whose circuits are those of 04859f5. The match is tuned for the
+extracted core, so the schematic alone trims to code 0. The model's agreement is the model bench's own
+comparison at code 10 (row model_te and the table under "Real-number model").
 
-| Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner | Model, typ (worst corner) |
-|---|---|---|---|---|---|
-| te, worst over 1.35 to 1.45 GHz | 210 K | 68.6 K (code 0) | 74.1 K (code 8) | 87.7 K (slow_hot) | 73.4 K at 1.4 GHz (85.6 K, slow_hot) |
-| s11_cold, worst in band after trim | -12 dB | -18.4 dB | -26.3 dB | -25.8 dB (slow_hot) | -35.8 dB at 1.4 GHz (-35.6 dB, slow_hot) |
-| s11_ambient, worst in band | -12 dB | -27.6 dB | -27.5 dB | -24.2 dB (fast_cold) | -31.8 dB at 1.4 GHz (-27.8 dB, fast_cold) |
-| mu, 0.1 to 10 GHz, every code | above 1 | 1.162 | 1.082 | 1.069 (slow_cold) | not modelled |
-| gamma_in with the load, 0.1 to 10 GHz, every code | below 1 | 0.968 | 0.938 | 0.943 (slow_cold) | not modelled |
-| te_supply, 1.08 to 1.32 V at 27 C | 20 K | 1.49 K | 1.41 K | typ only | |
-| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 11.8 to 18.4% | typ only | edge at 15% |
-| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -17.4 to -12.8% | typ only | edge at -15% |
-| idd, largest state | 14 mA | 9.01 mA | 9.01 mA | typ only (8.75 to 9.22 mA over the corners) | 8.97 mA, analog part (9.17 mA, fast_cold) |
-| main_typ and main, self-test from mode = 0 at code 8 | pass | pass | pass | pass at every corner | |
-| model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.78 K (slow_cold) | |
-| seq_bench, failures around the model | 0 | | 0 (RTL and gates, no corner) | | |
-| seq_reset, unknown outputs under reset | 0 | | 0 (Icarus, no corner) | | |
-| flow_setup, worst of slow and fast with a 5% derate | 0 ns or more | | 0.98 ns (routed) | | |
-| flow_hold, worst of slow and fast with a 5% derate | 0 ns or more | | 0.12 ns (routed) | | |
-| flow_route, router violations | 0 | | 0 (routed) | | |
-| te_core, core bench of signoff/acl_core.toml | 210 K | 68.9 K (code 0) | 74.4 K (code 8) | 87.8 K (slow_hot) | |
-| window_edge_high, window bench of signoff/acl_window.toml, 30 samples | 7 to 23% | 11.6 to 19.2% | 11.7 to 18.9% | typ only | |
+| Row | Limit | Schematic, typ | Extracted, typ | Extracted, worst corner |
+|---|---|---|---|---|
+| te, worst over 1.35 to 1.45 GHz | 210 K | 63.0 K (code 0) | 67.6 K (code 9) | 79.3 K (slow_hot) |
+| s11_cold, worst in band after trim | -12 dB | -19.2 dB | -26.5 dB | -25.2 dB (slow_hot) |
+| s11_ambient, worst in band | -12 dB | -24.9 dB | -24.9 dB | -20.5 dB (slow_hot) |
+| mu, 0.1 to 10 GHz, every code | above 1 | 1.239 | 1.211 | 1.193 (fast_cold) |
+| gamma_in with the load, 0.1 to 10 GHz, every code | below 1 | 0.950 | 0.897 | 0.902 (fast_cold) |
+| te_supply, 1.08 to 1.32 V at 27 C | 20 K | not run | 1.07 K | typ only |
+| edge_high, mean and 3 sigma of 30 samples | 7 to 23% | not run | 12.4 to 17.5% | typ only |
+| edge_low, mean and 3 sigma of 30 samples | -23 to -7% | not run | -17.4 to -13.1% | typ only |
+| idd, largest state | 14 mA | not run | 9.01 mA | typ only (8.75 to 9.22 mA over the corners) |
+| main_typ and main, self-test from mode = 0 at code 8 | pass | not run | pass | pass at every corner |
+| model_te, model Te less transistor Te at code 10 | 15 K | | 0.04 K | 0.81 K (slow_cold) |
+| seq_bench, failures around the model | 0 | | 0 (RTL and gates, no corner) | |
+| seq_reset, unknown outputs under reset | 0 | | 0 (Icarus, no corner) | |
+| flow_setup, worst of slow and fast with a 5% derate | 0 ns or more | | 0.98 ns (routed) | |
+| flow_hold, worst of slow and fast with a 5% derate | 0 ns or more | | 0.12 ns (routed) | |
+| flow_route, router violations | 0 | | 0 (routed) | |
+| te_core, core bench of signoff/acl_core.toml | 210 K | not run | 67.9 K (code 9) | 79.5 K (slow_hot) |
+| window_edge_high, window bench of signoff/acl_window.toml, 30 samples | 7 to 23% | not run | 11.8 to 18.6% | typ only |
+
+The project's own targets beyond the specification are rows and goals in signoff/arl_cold_load.toml. Those
+that were missed after three recorded attempts are binding rows listed in signoff/pending.
+
+| Target | Bound | Extracted, typ | Extracted, worst corner | State |
+|---|---|---|---|---|
+| mu (goal) | 1.15 or more | 1.211 | 1.193 (fast_cold) | met |
+| Gamma_in (goal) | 0.92 or less | 0.897 | 0.902 (fast_cold) | met |
+| abs(Gamma_opt - S11*) at 1.4 GHz (goal on a stretch row) | 0.10 or less | 0.092 | 0.093 (slow_hot) | met |
+| model's supply-current error (goal on a stretch row) | 2% or less | 0.12% | 0.12% (typ) | met |
+| Te at typ | 60 K | 67.6 K | | missed |
+| Te at every corner | 72 K | 67.6 K | 79.3 K (slow_hot) | missed |
+| Te at typ, stretch | 50 K | 67.6 K | | missed |
+| ambient Te less its physical temperature | 0.5 K | 0.93 K | 1.55 K (slow_hot) | missed |
+| upper self-test margin, 30 samples | 5 sigma | 5.31 sigma (13.95%, sigma 2.63%) | slow_cold 4.93, fast_cold 5.56 sigma (`make mismatch`) | met at typ (row margin_high) |
+| lower self-test margin, 30 samples | 5 sigma | 6.21 sigma (16.28%, sigma 2.62%) | slow_cold 5.75, fast_cold 5.99 sigma (`make mismatch`) | met at typ (row margin_low) |
 
 | Reported figure | Extracted, typ | Extracted over the corners |
 |---|---|---|
-| abs(Gamma_opt - S11*) at 1.4 GHz (stretch row, at most 0.10) | 0.084 | 0.081 to 0.087 |
-| Te of the ambient state less its physical temperature | 0.92 K | 0.66 to 1.54 K (slow_hot) |
-| upper self-test margin (edge_high - rep_error), 30 samples | 14.8%, 4.2 sigma | |
-| lower self-test margin (rep_error - edge_low), 30 samples | 15.4%, 4.6 sigma | |
-| replica error against the target current, 30 samples | +0.25%, sigma 3.4% | |
-| trim code found at 27 C and 1.20 V | 8 | 5 (slow corners) to 9 (fast_cold) |
+| replica error against the target current, 30 samples | +1.02%, sigma 2.76% | |
+| trim code found at 27 C and 1.20 V | 9 | 8 (slow_hot, slow_cold, fast_cold) |
 | supply current in the self-test, cold state | 9.01 mA | 8.75 to 9.22 mA |
 | core area (acl_core.area_um2) | 98,061 um2 | |
 | window area (acl_window.area_um2) | 35,671 um2 | |
 
-The self-test margins at slow_cold and fast_cold, and the crossings of the supply, temperature and passive
-ranges, are recorded in doc/crossings.md and were run before the window was drawn. The mismatch samples of the
-CI run of 2cd90e3 give the replica a sigma of 3.4%, against 2.2% in the run of 639f10b. The two runs draw
-different samples, since devices were added to the benches, and the cause of the larger sigma was not looked
-into. The plots below are made by scripts/datasheet_plots.py from the output
-files of the CI run of e0e27b3, with both the core and the window extracted.
+The self-test margins at slow_cold and fast_cold are in doc/crossings.md. The crossings of the supply,
+temperature and passive ranges there were run on earlier circuits. The replica's larger sigma since the CI
+run of 2cd90e3 was a draw of other random numbers, not a change of the circuit (doc/design_notes.md, "Replica
+sigma"). The plots below are made by scripts/datasheet_plots.py from the output files of the CI run of
+04859f5, with both the core and the window extracted.
 
 ![Te over the band at the four corners](plots/te_band.png)
 
@@ -227,12 +233,13 @@ temperature.
 Its equations are those of the circuit's bias. The core current is core_ma (ibias/ibias_fit) t(code)/t(8)
 (1 + core_per_v (vdd - vdd_fit)) with t(code) = 0.8 + 0.4 code/15. Te and Gamma_in are quadratic in the
 current's offset x from code 8 and linear in the supply, and Te scales with the absolute temperature. In the
-ambient state Te is the physical temperature plus a small fitted excess. The replica settles towards
+ambient state Te is the physical temperature plus a small fitted excess, and the supply current has a trimmed
+part and a supply slope of its own (idd_amb_trim_ma, idd_amb_per_v). The replica settles towards
 rep_gain t(code)/t(8) of its target in the cold state with one time constant (a shorter one while pre is
 high) and towards zero in the ambient state with a third, and hi and lo compare it with 0.85 and 1.15 at the
 rising clk_cmp.
 
-The parameters are read from a file (parameter PARAMS) of "name value" lines, with 24 names each given exactly
+The parameters are read from a file (parameter PARAMS) of "name value" lines, with 26 names each given exactly
 once. model/params/ holds one file for each sign-off corner, written by the model bench (`make model
 CORNER=...`, which leaves acl_model.params in the bench's run folder). A chip simulation loads the file of
 its corner:
@@ -245,15 +252,16 @@ The model bench compares the model with the transistors at code 10 and a supply 
 
 | Corner | Test supply | Te, model / transistors | te_error_k | Gamma_in error | Supply current error | Flag errors |
 |---|---|---|---|---|---|---|
-| typ | 1.26 V | 72.45 / 72.40 K | 0.04 K | 0.0003 | 0.56% | 0 |
-| slow_hot | 1.20 V | 83.90 / 83.30 K | 0.60 K | 0.0013 | 4.03% | 0 |
-| slow_cold | 1.20 V | 65.32 / 64.54 K | 0.78 K | 0.0050 | 4.19% | 0 |
-| fast_cold | 1.20 V | 66.32 / 66.19 K | 0.12 K | 0.0013 | 2.54% | 0 |
+| typ | 1.26 V | 66.03 / 65.99 K | 0.04 K | 0.0016 | 0.12% | 0 |
+| slow_hot | 1.20 V | 76.31 / 75.69 K | 0.62 K | 0.0044 | 0.03% | 0 |
+| slow_cold | 1.20 V | 59.38 / 58.57 K | 0.81 K | 0.0083 | 0.02% | 0 |
+| fast_cold | 1.20 V | 60.40 / 60.30 K | 0.10 K | 0.0017 | 0.09% | 0 |
 
-The model is fitted on the analog blocks alone (the sequencer's outputs driven by sources), which reads about
-0.4 K below the whole top at typ. The ambient supply current takes the cold state's supply slope and is up to
-4% off at the slow corners. The gate's time constant without pre includes the delay before the replica turns
-on, so the model settles more slowly after pre than the transistors.
+These are the model bench's figures in the CI run of 04859f5, and model/params holds that run's fitted files.
+The model is fitted on the analog blocks alone (the sequencer's outputs driven by sources). The bench takes
+every supply current from a transient after one comparator clock pulse, so the window's latches hold a
+defined state. The gate's time constant without pre includes the delay before the replica turns on, so the
+model settles more slowly after pre than the transistors.
 
 ## Layout
 
@@ -279,10 +287,13 @@ at both ends, because the sparse solver that noise analysis needs slowed down 30
 
 ## Sign-off status
 
-signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml each end SIGNOFF PASS in the CI
-runs of 2cd90e3 and e0e27b3, and signoff/pending is empty. The kit's DRC and LVS pass on both drawn cells. The
-planted faults are each caught, in the CI run and in each of three `--only faults` rounds in a row on a clean
-clone of 06f4bbe: a layout slip in S1's source (LVS of acl_core), a missing Via1 on one Rrep string (LVS of
-acl_window), Ramb at half width in the schematic and the drawing (s11_ambient), the trim DAC's fixed units on
-the MSB's node (model_te), a sequencer that ignores hi in the ambient state (seq_bench), and an open ibias pin
-(main_typ).
+In the CI run of 04859f5, signoff/acl_core.toml and signoff/acl_window.toml end SIGNOFF PASS and
+signoff/arl_cold_load.toml ends ARL_VERDICT. Every row of the specification is met at every corner. The open
+items are the project's own margin targets in signoff/pending, each missed after three recorded attempts: Te
+at typ (60 K) and at every corner (72 K) and the ambient excess (0.5 K). The self-test margins meet 5 sigma
+at typ, where CI samples them, and the upper one reads 4.93 sigma at slow_cold in `make mismatch`, which no row
+covers. The kit's DRC and LVS
+pass on both drawn cells. The planted faults are each caught in that run: a layout slip in S1's source (LVS of
+acl_core), a missing Via1 on one Rrep string (LVS of acl_window), Ramb at half width in the schematic and the
+drawing (s11_ambient), the trim DAC's fixed units on the MSB's node (model_te, at typ), a sequencer that
+ignores hi in the ambient state (seq_bench), and an open ibias pin (main_typ).

@@ -826,8 +826,10 @@ Attempts at the 5 sigma self-test margins, on the same operating-point deck over
 
 A sigma from 30 samples is known only to about 13%. With the 300-sample replica sigma and the 30-sample edge
 sigma taken as independent, the upper margin comes to about 5.4 sigma, an estimate and not a run. The two
-margins are binding rows of the project's own (margin_high, margin_low) over the CI's 30 samples, listed in
-signoff/pending. The layout already drew 16 fingers of each, so the drawing did not change; the merged
+margins are binding rows of the project's own (margin_high, margin_low) over the CI's 30 samples at typ. In
+the CI run of 04859f5 they read 5.31 and 6.21 sigma (replica error +1.02%, sigma 2.76%), so both are met
+there. The 30 samples of `make mismatch` gave 4.93 and 5.75 sigma at slow_cold and 5.56 and 5.99 sigma at
+fast_cold (doc/crossings.md), and no row covers those corners. The layout already drew 16 fingers of each, so the drawing did not change; the merged
 extraction now gives each instance its one finger.
 
 ## Supply current of the model bench
@@ -862,3 +864,20 @@ ambient), which pays for the new deck's 12 transients and moved tau_ns and tau_p
 
 These runs were of the circuit of 301b9c7. Every other figure of the bench was unchanged. The target of 2% is
 held by the stretch row model_idd and a goal on it.
+
+## CI run time after the margin work
+
+A clean clone of commit 04859f5, run as `time .ci/run` with an empty HOME on 8 cores with nothing else on the
+machine, took 1,435 s of wall time and 122.0 CPU minutes (120.8 user, 1.2 system). acl_core.toml took 30 s,
+acl_window.toml 168 s, and arl_cold_load.toml about 1,190 s, of which the rows took 753 s and the four faults
+435 s. The build and the tests (246 passed) took under a minute. That run ended SIGNOFF FAIL only because
+signoff/pending still listed the two self-test margins, which it met (nothing failed under those rows), and the
+rows were taken out of the list for the next commit.
+
+The run before it, of commit 4fb07d0 on a clean clone, took 1,644 s and 141.0 CPU minutes while two scratch
+decks and a package install ran beside it, and lost edges sample 7 (design notes, "Edge search").
+
+Against the CI run of e0e27b3 (1,284 s, 122.0 CPU minutes), the edge search took back about what the model
+bench's supply transients, the three new targets' rows and the larger fault round added. acl_window.toml went
+from 237 to 168 s with the window bench on the search. On 2 cores the same CPU time comes to about
+61 minutes.
