@@ -877,7 +877,7 @@ rows were taken out of the list for the next commit.
 The run before it, of commit 4fb07d0 on a clean clone, took 1,644 s and 141.0 CPU minutes while two scratch
 decks and a package install ran beside it, and lost edges sample 7 (design notes, "Edge search").
 
-Against the CI run of e0e27b3 (1,284 s, 122.0 CPU minutes), the edge search took back about what the model
-bench's supply transients, the three new targets' rows and the larger fault round added. acl_window.toml went
-from 237 to 168 s with the window bench on the search. On 2 cores the same CPU time comes to about
+The CI run of e0e27b3 took 1,284 s and the same 122.0 CPU minutes, without the model bench's supply
+transients and the new rows, and with the edges and window benches still on the ramp. acl_window.toml went from
+237 to 168 s with the window bench on the search. On 2 cores the same CPU time comes to about
 61 minutes.
