@@ -881,3 +881,11 @@ The CI run of e0e27b3 took 1,284 s and the same 122.0 CPU minutes, without the m
 transients and the new rows, and with the edges and window benches still on the ramp. acl_window.toml went from
 237 to 168 s with the window bench on the search. On 2 cores the same CPU time comes to about
 61 minutes.
+
+## The DAC fault after the margin work
+
+tests/faults/dac_fixed_units_on_msb.patch was applied to a copy of commit 198e432 (the redrawn core), built
+with `make seq layout extract`, and the model bench was run at typ and slow_cold. At typ the model's Te was
+18.46 K off the transistors' (47.57 against 66.03 K), over the 15 K of row model_te, so the fault is still
+caught there. At slow_cold it read 0.11 K, as before the margin work. In both CI runs of this work the fault
+stage passed 4 of 4 for arl_cold_load.toml, so the fault was left aimed at model_te.
