@@ -12,12 +12,12 @@ XCgs gate src cap_cmim w=10u l=10u  ; 0.15 pF
 * With a reactive source at the gate, Cgd of Mcore turns the core's drain into a negative resistance
 * from 0.5 to 2 GHz (down to about -40 ohm), and the cascode passes it to the output. Rmid loads mid
 * at RF to cancel it. Cmid blocks DC and is below 50 ohm from 0.45 GHz up.
-XRmid mid middamp vss rppd w=20u l=2.45u b=0
+XRmid mid middamp vss rppd w=20u l=2.45u b=0  ; 0.7 of the first length, for mu in band and 0.4 K
 XCmid middamp vss cap_cmim w=70u l=70u  ; 7.4 pF
 
 * DRAIN DAMPING
 * The drain's own capacitance leaves |S22| near 0.93 at 10 GHz, which sets mu there. Rdd and Cdd load the
-* drain above a few GHz and barely in band (Cdd is -j380 ohm at 1.4 GHz).
+* drain above a few GHz and barely in band (Cdd is -j230 ohm at 1.4 GHz).
 XRdd drain dd vss rppd w=20u l=3.5u b=0
 XCdd dd vss cap_cmim w=18u l=18u  ; 0.49 pF
 
