@@ -98,7 +98,7 @@ BUDGET_CODE ?= 8
 
 budget: seq
 	signoff sim $(CONFIG) budget --corner typ --schematic -j 1 --out build/sim/budget --at budget_code=$(BUDGET_CODE)
-	cat build/sim/budget/spec/budget/typ/budget_table.txt
+	cat build/sim/budget/spec/budget/typ*/budget_table.txt
 
 # TESTS AND SIGN-OFF
 test:
