@@ -327,6 +327,7 @@ Findings of the review of the signed-off design
      - The modes bench with the clock running would cost about 40 CPU minutes a corner, on top of a CI that
        already took 163 CPU minutes.
      - high
-     - The edges bench bisects each edge in place of sweeping it (design notes, "Edges bench"), and the CI
-       tally is written in the design notes ("CI run time").
+     - The edges and window benches find each edge by a successive-approximation search in place of a ramp
+       (design notes, "Edge search"), and the CI tally is written in the design notes ("CI run time after
+       the margin work"). The modes bench itself comes with the modes work.
      - .ci/run's wall and CPU time
