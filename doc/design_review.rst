@@ -315,8 +315,9 @@ Findings of the review of the signed-off design
      - high
      - Each target is a row of the project's own in signoff/arl_cold_load.toml. mu and Gamma_in are held by
        goals on spec.mu and spec.gamma_in, the model's supply-current error by a stretch row and a goal on
-       spec.model_idd, and the missed targets (Te at typ and worst, the ambient excess, the two self-test
-       margins) are binding rows listed in signoff/pending with their best figures.
+       spec.model_idd, and the two self-test margins by binding rows over the CI's 30 samples. The missed
+       targets (Te at typ and worst, the ambient excess) are binding rows listed in signoff/pending with their
+       best figures.
      - `signoff run signoff/arl_cold_load.toml`
    * - R33
      - A power-down current read at one moment would depend on how fast the mirror gates relax.
