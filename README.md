@@ -66,7 +66,9 @@ The targets beyond the specification are rows and goals of the project's own in 
 | window area (acl_window.area_um2) | 35,671 um2 | |
 
 The extracted figures come from the CI run of commit 04859f5 (`.ci/run` on a clean clone with an empty HOME,
-which runs `signoff run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml). The
+which runs `signoff run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml).
+The CI run of 969bb04 gave the same figure in every row and ended SIGNOFF PASS for the two drawn cells and
+SIGNOFF OPEN for arl_cold_load.toml, open only on the rows listed in signoff/pending. The
 schematic figures come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit 81947b1, whose
 circuits are those of 04859f5. The match is tuned for the drawn core, so the schematic alone trims to code 0.
 The margins at slow_cold and fast_cold come from `make mismatch` (doc/crossings.md). Open items are listed by

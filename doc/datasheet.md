@@ -287,13 +287,14 @@ at both ends, because the sparse solver that noise analysis needs slowed down 30
 
 ## Sign-off status
 
-In the CI run of 04859f5, signoff/acl_core.toml and signoff/acl_window.toml end SIGNOFF PASS and
-signoff/arl_cold_load.toml ends ARL_VERDICT. Every row of the specification is met at every corner. The open
+In the CI run of 969bb04, signoff/acl_core.toml and signoff/acl_window.toml end SIGNOFF PASS and
+signoff/arl_cold_load.toml ends SIGNOFF OPEN, open only on the project's own rows in signoff/pending. Its
+figures equal those of the run of 04859f5 in every row. Every row of the specification is met at every corner. The open
 items are the project's own margin targets in signoff/pending, each missed after three recorded attempts: Te
 at typ (60 K) and at every corner (72 K) and the ambient excess (0.5 K). The self-test margins meet 5 sigma
 at typ, where CI samples them, and the upper one reads 4.93 sigma at slow_cold in `make mismatch`, which no row
 covers. The kit's DRC and LVS
-pass on both drawn cells. The planted faults are each caught in that run: a layout slip in S1's source (LVS of
+pass on both drawn cells. The planted faults are each caught in both runs: a layout slip in S1's source (LVS of
 acl_core), a missing Via1 on one Rrep string (LVS of acl_window), Ramb at half width in the schematic and the
 drawing (s11_ambient), the trim DAC's fixed units on the MSB's node (model_te, at typ), a sequencer that
 ignores hi in the ambient state (seq_bench), and an open ibias pin (main_typ).

@@ -889,3 +889,8 @@ with `make seq layout extract`, and the model bench was run at typ and slow_cold
 18.46 K off the transistors' (47.57 against 66.03 K), over the 15 K of row model_te, so the fault is still
 caught there. At slow_cold it read 0.11 K, as before the margin work. In both CI runs of this work the fault
 stage passed 4 of 4 for arl_cold_load.toml, so the fault was left aimed at model_te.
+
+The next clean-clone run, of commit 969bb04, ended SIGNOFF PASS for acl_core.toml and acl_window.toml and
+SIGNOFF OPEN for arl_cold_load.toml, open only on the three rows of signoff/pending, with every row's figure
+equal to the run of 04859f5. It took 1,985 s and 161 CPU minutes, because `make mismatch` on another clone
+used four of the eight cores for most of it, so its time is not a tally.
