@@ -55,8 +55,8 @@ The targets beyond the specification are rows and goals of the project's own in 
 | te_worst_target | 72 K | 67.6 K | 79.3 K (slow_hot) | missed, pending |
 | te_target_stretch | 50 K at typ | 67.6 K | | missed (stretch) |
 | ambient_excess, ambient Te less physical temperature | 0.5 K | 0.93 K | 1.55 K (slow_hot) | missed, pending |
-| margin_high, upper self-test margin over 30 samples | 5 sigma | 5.31 sigma (13.95%, sigma 2.63%) | (slow_cold 4.93, fast_cold 5.56 sigma) | met at typ (row margin_high) |
-| margin_low, lower self-test margin over 30 samples | 5 sigma | 6.21 sigma (16.28%, sigma 2.62%) | (slow_cold 5.75, fast_cold 5.99 sigma) | met at typ (row margin_low) |
+| margin_high, upper self-test margin over 30 samples | 5 sigma | 5.31 sigma (13.95%, sigma 2.63%) | (4.97 at slow_cold, 5.39 and 5.37 at slow_hot and fast_cold, `make mismatch`) | met at typ (row margin_high) |
+| margin_low, lower self-test margin over 30 samples | 5 sigma | 6.21 sigma (16.28%, sigma 2.62%) | (5.85 to 6.40 over the other corners, `make mismatch`) | met at typ (row margin_low) |
 
 | Reported figure | Extracted, typ | Extracted, range over the corners |
 |---|---|---|
@@ -74,7 +74,7 @@ circuits are those of 04859f5. The match is tuned for the drawn core, so the sch
 The margins at slow_cold and fast_cold come from `make mismatch` (doc/crossings.md). Open items are listed by
 `signoff run` and in signoff/pending: the two Te targets and the ambient excess, each missed after three
 recorded attempts (doc/design_notes.md). The self-test margins meet 5 sigma in the CI's 30 samples at typ, and
-the upper one reads 4.93 sigma in the 30 samples of `make mismatch` at slow_cold, which no row covers.
+the upper one reads 4.97 sigma in the 30 samples of `make mismatch` at slow_cold, which no row covers.
 
 ![acl_core layout](doc/acl_core_layout.png)
 

@@ -104,26 +104,31 @@ still within the 1 mV that the cold settle was chosen for.
 
 ## Mismatch at the corners
 
-These runs are `make mismatch MISMATCH_CORES=2` on commit 81947b1, whose circuits are those of this
-revision, with both drawn cells extracted and Mref and the replica as 16 single-finger instances each
-(doc/design_notes.md, "Replica sigma"). That commit still swept each edge in 0.5% steps, so its edges are
-quantised to the step and may sit up to about 0.3% of I_T from the searched ones (design notes, "Edge
-search"). Only slow_cold and fast_cold were run; typ is the CI run's 30 samples, and slow_hot was not run. The crossing tables
-above were run on earlier circuits and were not run again.
+These runs are one `make budget mismatch MISMATCH_JOBS=2 MISMATCH_CORES=2` on a clean clone of commit
+0e98d15 with an empty HOME, with both drawn cells extracted, Mref and the replica as 16 single-finger
+instances each (doc/design_notes.md, "Replica sigma") and the edge search. They took 34 minutes and 125 CPU
+minutes, mostly beside a CI run. The crossing tables above were run on earlier circuits and were not run again.
 
-| 30 samples | slow_cold | fast_cold |
-|---|---|---|
-| upper edge, mean - 3 sigma to mean + 3 sigma | 11.96 to 17.16% | 12.83 to 18.32% |
-| lower edge, mean - 3 sigma to mean + 3 sigma | -17.41 to -13.27% | -17.44 to -12.51% |
-| replica error, mean (sigma) | 0.57% (2.88%) | 1.26% (2.79%) |
-| upper margin, edge_high - rep_error, mean (sigma) | 13.99% (2.84%) | 14.31% (2.58%) |
-| upper margin, mean/sigma | 4.93 | 5.56 |
-| lower margin, rep_error - edge_low, mean (sigma) | 15.91% (2.77%) | 16.24% (2.71%) |
-| lower margin, mean/sigma | 5.75 | 5.99 |
+| 30 samples | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| upper edge, mean - 3 sigma to mean + 3 sigma | 12.42 to 17.52% | 12.21 to 16.98% | 11.89 to 16.99% | 12.67 to 18.21% |
+| lower edge, mean - 3 sigma to mean + 3 sigma | -17.41 to -13.11% | -17.47 to -13.48% | -17.47 to -13.50% | -17.53 to -12.61% |
+| replica error, mean (sigma) | 1.02% (2.76%) | 0.78% (2.70%) | 0.58% (2.88%) | 1.28% (2.79%) |
+| upper margin, edge_high - rep_error, mean (sigma) | 13.95% (2.63%) | 13.82% (2.56%) | 13.86% (2.79%) | 14.17% (2.64%) |
+| upper margin, mean/sigma | 5.31 | 5.39 | 4.97 | 5.37 |
+| lower margin, rep_error - edge_low, mean (sigma) | 16.28% (2.62%) | 16.25% (2.54%) | 16.06% (2.75%) | 16.35% (2.66%) |
+| lower margin, mean/sigma | 6.21 | 6.40 | 5.85 | 6.14 |
 
-Both edge rows are met at both corners. The upper margin at slow_cold is just under the 5 sigma that the
-margin target asks for, and the other three are over it. The replica's own error sets most of the margins'
-sigma (2.8% against 0.7 to 0.9% for the edges). A sigma from 30 samples is known only to about 13% (1 sigma).
+Both edge rows are met at every corner. The upper margin at slow_cold is just under the 5 sigma of the
+margin target, and the other seven margins are over it. The typ column equals the CI run's 30 samples. The
+replica's own error sets most of the margins' sigma (2.7 to 2.9% against 0.7 to 0.9% for the edges). A sigma
+from 30 samples is known only to about 13% (1 sigma).
+
+The configuration of the crossings takes the sign-off's rows, margin_high and margin_low among them, so the
+slow_cold run exits non-zero on margin_high (sigma/mean 0.2012 against 0.2) and `make mismatch` stops before
+its margins script. The table above is from `python3 crossings/edge_margins.py` run by hand on the four run
+folders. An earlier `make mismatch` on commit 81947b1, with the edges still swept in 0.5% steps, gave 4.93 and
+5.75 sigma at slow_cold and 5.56 and 5.99 sigma at fast_cold.
 
 ## Open points
 
@@ -135,4 +140,4 @@ sigma (2.8% against 0.7 to 0.9% for the edges). A sigma from 30 samples is known
   crossings were not run again since.
 
 Only the four benches above were run at the crossings. The supply, noise_match and model benches were not, and
-the mismatch runs of the current circuit cover slow_cold and fast_cold (CI samples typ).
+the mismatch runs of the current circuit cover the four sign-off corners.

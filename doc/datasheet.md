@@ -95,8 +95,8 @@ that were missed after three recorded attempts are binding rows listed in signof
 | Te at every corner | 72 K | 67.6 K | 79.3 K (slow_hot) | missed |
 | Te at typ, stretch | 50 K | 67.6 K | | missed |
 | ambient Te less its physical temperature | 0.5 K | 0.93 K | 1.55 K (slow_hot) | missed |
-| upper self-test margin, 30 samples | 5 sigma | 5.31 sigma (13.95%, sigma 2.63%) | slow_cold 4.93, fast_cold 5.56 sigma (`make mismatch`) | met at typ (row margin_high) |
-| lower self-test margin, 30 samples | 5 sigma | 6.21 sigma (16.28%, sigma 2.62%) | slow_cold 5.75, fast_cold 5.99 sigma (`make mismatch`) | met at typ (row margin_low) |
+| upper self-test margin, 30 samples | 5 sigma | 5.31 sigma (13.95%, sigma 2.63%) | 4.97 at slow_cold, 5.37 to 5.39 elsewhere (`make mismatch`) | met at typ (row margin_high) |
+| lower self-test margin, 30 samples | 5 sigma | 6.21 sigma (16.28%, sigma 2.62%) | 5.85 to 6.40 (`make mismatch`) | met at typ (row margin_low) |
 
 | Reported figure | Extracted, typ | Extracted over the corners |
 |---|---|---|
@@ -106,7 +106,7 @@ that were missed after three recorded attempts are binding rows listed in signof
 | core area (acl_core.area_um2) | 98,061 um2 | |
 | window area (acl_window.area_um2) | 35,671 um2 | |
 
-The self-test margins at slow_cold and fast_cold are in doc/crossings.md. The crossings of the supply,
+The self-test margins at every corner are in doc/crossings.md. The crossings of the supply,
 temperature and passive ranges there were run on earlier circuits. The replica's larger sigma since the CI
 run of 2cd90e3 was a draw of other random numbers, not a change of the circuit (doc/design_notes.md, "Replica
 sigma"). The plots below are made by scripts/datasheet_plots.py from the output files of the CI run of
@@ -292,7 +292,7 @@ signoff/arl_cold_load.toml ends SIGNOFF OPEN, open only on the project's own row
 figures equal those of the run of 04859f5 in every row. Every row of the specification is met at every corner. The open
 items are the project's own margin targets in signoff/pending, each missed after three recorded attempts: Te
 at typ (60 K) and at every corner (72 K) and the ambient excess (0.5 K). The self-test margins meet 5 sigma
-at typ, where CI samples them, and the upper one reads 4.93 sigma at slow_cold in `make mismatch`, which no row
+at typ, where CI samples them, and the upper one reads 4.97 sigma at slow_cold in `make mismatch`, which no row
 covers. The kit's DRC and LVS
 pass on both drawn cells. The planted faults are each caught in both runs: a layout slip in S1's source (LVS of
 acl_core), a missing Via1 on one Rrep string (LVS of acl_window), Ramb at half width in the schematic and the

@@ -828,8 +828,8 @@ A sigma from 30 samples is known only to about 13%. With the 300-sample replica 
 sigma taken as independent, the upper margin comes to about 5.4 sigma, an estimate and not a run. The two
 margins are binding rows of the project's own (margin_high, margin_low) over the CI's 30 samples at typ. In
 the CI run of 04859f5 they read 5.31 and 6.21 sigma (replica error +1.02%, sigma 2.76%), so both are met
-there. The 30 samples of `make mismatch` gave 4.93 and 5.75 sigma at slow_cold and 5.56 and 5.99 sigma at
-fast_cold (doc/crossings.md), and no row covers those corners. The layout already drew 16 fingers of each, so the drawing did not change; the merged
+there. The 30 samples of `make mismatch` on a clean clone of 0e98d15 gave 4.97 and 5.85 sigma at slow_cold, and
+5.37 to 6.40 sigma at slow_hot and fast_cold (doc/crossings.md), and no row covers those corners. The layout already drew 16 fingers of each, so the drawing did not change; the merged
 extraction now gives each instance its one finger.
 
 ## Supply current of the model bench
