@@ -71,7 +71,7 @@ The CI run of 969bb04 gave the same figure in every row and ended SIGNOFF PASS f
 SIGNOFF OPEN for arl_cold_load.toml, open only on the rows listed in signoff/pending. The
 schematic figures come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit 81947b1, whose
 circuits are those of 04859f5. The match is tuned for the drawn core, so the schematic alone trims to code 0.
-The margins at slow_cold and fast_cold come from `make mismatch` (doc/crossings.md). Open items are listed by
+The margins at the other corners come from `make mismatch` (doc/crossings.md). Open items are listed by
 `signoff run` and in signoff/pending: the two Te targets and the ambient excess, each missed after three
 recorded attempts (doc/design_notes.md). The self-test margins meet 5 sigma in the CI's 30 samples at typ, and
 the upper one reads 4.97 sigma in the 30 samples of `make mismatch` at slow_cold, which no row covers.
