@@ -133,14 +133,18 @@ crossings-base:
 crossings: seq extract crossings-base
 	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS)
 
+# The margins are printed even when a run misses a row (the sign-off's margin rows are in the base), and the
+# target still fails then.
 mismatch: seq extract crossings-base
-	$(MAKE) -k -j$(MISMATCH_JOBS) $(MISMATCH_RUNS)
-	python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS))
+	$(MAKE) -k -j$(MISMATCH_JOBS) $(MISMATCH_RUNS); runs=$$?; \
+	  python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS)); margins=$$?; \
+	  [ $$runs -eq 0 ] && [ $$margins -eq 0 ]
 
 # Both sets on one pool of CROSSING_JOBS, the long mismatch runs first.
 crossings-mismatch: seq extract crossings-base
-	$(MAKE) -k -j$(CROSSING_JOBS) $(MISMATCH_RUNS) $(CROSSING_RUNS)
-	python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS))
+	$(MAKE) -k -j$(CROSSING_JOBS) $(MISMATCH_RUNS) $(CROSSING_RUNS); runs=$$?; \
+	  python3 crossings/edge_margins.py $(addprefix build/crossings/,$(MISMATCH_RUNS)); margins=$$?; \
+	  [ $$runs -eq 0 ] && [ $$margins -eq 0 ]
 
 # crossing.CORNER.BENCH; the edges bench runs its nominal sample alone.
 crossing.%:
