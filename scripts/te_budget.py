@@ -46,7 +46,8 @@ GROUPS = [
     ("bias", "bias network", [CORE + name for name in (
         "xmb", "xmbc", "xmbias_diode", "xmbias_sink", "xmdac_cascode", "xmlad_cascode", "xmk[1-4]",
         "xml[1-9]", "xml1[0-9]", "xmota_tail", "xmota_rep", "xmota_ref", "xmota_load_ref", "xmota_load_rep",
-        "xmpd", "xmpdc", "xmpo", "xmpoc", "xmrc", "xmref[1-9]", "xmref1[0-6]", "xmrep[1-9]", "xmrep1[0-6]", "xmrepc", "xms[1-4]",
+        "xmpd", "xmpdc", "xmpo", "xmpoc", "xmrc", "xmref[1-9]", "xmref1[0-6]", "xmrep[1-9]", "xmrep1[0-6]",
+        "xmrepc", "xms[1-4]",
         "xmt[np][0-3]", "xmu[0-4]", "xrc1", "xrc2", "xcbias", "xccas", "xcota", "xcref")]),
     ("window", "window (acl_window)", ["xdut.xwindow.*"]),
     ("sequencer", "sequencer (acl_seq)", ["xdut.xseq.*"]),
