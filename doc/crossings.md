@@ -125,9 +125,9 @@ replica's own error sets most of the margins' sigma (2.7 to 2.9% against 0.7 to 
 from 30 samples is known only to about 13% (1 sigma).
 
 The configuration of the crossings takes the sign-off's rows, margin_high and margin_low among them, so the
-slow_cold run exits non-zero on margin_high (sigma/mean 0.2012 against 0.2) and `make mismatch` stops before
-its margins script. The table above is from `python3 crossings/edge_margins.py` run by hand on the four run
-folders. An earlier `make mismatch` on commit 81947b1, with the edges still swept in 0.5% steps, gave 4.93 and
+slow_cold run exits non-zero on margin_high (sigma/mean 0.2012 against 0.2). In that run `make mismatch`
+stopped before its margins script, and the table above is from `python3 crossings/edge_margins.py` run by hand
+on the four run folders. The target now prints the margins after a missed row and still fails. An earlier `make mismatch` on commit 81947b1, with the edges still swept in 0.5% steps, gave 4.93 and
 5.75 sigma at slow_cold and 5.56 and 5.99 sigma at fast_cold.
 
 ## Open points
