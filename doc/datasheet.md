@@ -167,10 +167,11 @@ The model does the same below 0.3 of its fitted bench current.
 
 ## Trim
 
-The trim sets the core's current to 0.8 + 0.4 code/15 of its nominal, from -21% at code 0 to +17% at code 15
-of the value at code 8. The receiver's calibration picks the code with the best input match. At 27 C and 1.20
-V the best code is 8 at typ, 5 at the slow corners and 9 at fast_cold. Te hardly moves with the code (2.6 to
-4.8 K over the whole range at each corner), so the trim serves the match.
+The trim sets the core's current to 0.8 + 0.4 code/15 of its nominal, from -21% at code 0 to +18% at code 15
+of the value at code 8. The receiver's calibration picks the code with the best input match, and the code that
+the rf bench's search finds at 27 C and 1.20 V at each corner is given under Performance. Te hardly moves with
+the code, so the trim serves the match. Over the whole range it changes by 3.6 to 5.2 K at each corner's own
+supply and temperature, in the model fitted to the CI run of 04859f5.
 
 ## Noise budget
 

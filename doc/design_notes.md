@@ -340,7 +340,7 @@ The model bench (scripts/model_bench.py) fits acl_model's parameters at the corn
 operating-point, noise and S-parameter runs at codes 0, 4, 8, 12 and 15 at the corner's supply, codes 0, 8
 and 15 at 1.08 and 1.32 V, one ambient point, and three transients of the replica ratio (cold with and
 without pre, and back to ambient). The test point is code 10 at a supply midway to the next end of the range,
-fixed before any fault was tried. Te hardly moves with the bias: over the whole trim range (-21 to +17% of
+fixed before any fault was tried. Te hardly moves with the bias: over the whole trim range (-21 to +18% of
 the current) it changes by 2.6 to 4.8 K, and a bench current of 30 to 70 uA moves it from 80.1 to 69.5 K at
 typ. Te only climbs steeply once most of the bias is gone (125 K with 4 of the DAC's 38 units).
 
