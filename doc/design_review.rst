@@ -332,3 +332,9 @@ Findings of the review of the signed-off design
        (design notes, "Edge search"), and the CI tally is written in the design notes ("CI run time after
        the margin work"). The modes bench itself comes with the modes work.
      - .ci/run's wall and CPU time
+   * - R35
+     - A receiver that integrates the cold state at once after mode rises reads a wrong Te while the gate
+       settles.
+     - medium
+     - The datasheet's pins section gives the 2.02 us settle at typ and the wait.
+     - datasheet, "Pins"

@@ -36,6 +36,10 @@ states.
 | vdd, vss | supply | 1.2 V nominal |
 
 The core follows mode whenever the self-test is not running, also under reset and with the clock stopped.
+Outside a self-test pre stays low, so after mode rises the core's gate charges through Rb alone, and the core
+current settles to within 1% of its final value 2.02 us later at typ with the clock stopped (a scratch
+transient of the RF path with the extracted core, not kept in the repository). The other corners were not
+run. The receiver must wait at least this long after mode rises before it integrates the cold state.
 
 ## Operating conditions
 
