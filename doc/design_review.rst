@@ -333,8 +333,8 @@ Findings of the review of the signed-off design
        the margin work"). The modes bench itself comes with the modes work.
      - .ci/run's wall and CPU time
    * - R35
-     - A receiver that integrates the cold state at once after mode rises reads a wrong Te while the gate
-       settles.
+     - The datasheet gave stale trim codes and no wait after mode rises, so a receiver could integrate
+       while the gate settles.
      - medium
-     - The datasheet's pins section gives the 2.02 us settle at typ and the wait.
-     - datasheet, "Pins"
+     - The trim section points to the performance table, and the pins give the wait.
+     - datasheet, "Pins", "Trim"
