@@ -467,8 +467,10 @@ X_CGS = X_GATE_BUS - 2.7 - CGS["w"]
 Y_CGS = src_strap[0] + 0.6
 mim(CGS["w"], CGS["l"], X_CGS, Y_CGS)
 via("m4", "m5", X_CGS - 0.6, src_strap[0], X_CGS + CGS["w"] + 0.6, src_strap[1])
-box("tm1", X_CGS + CGS["w"] - 1.0, Y_CGS - 0.06, X_GATE_BUS + 1.5, Y_CGS + CGS["l"] + 0.06)
-via_array("topvia1", X_GATE_BUS - 1.45, Y_CGS + 0.4, X_GATE_BUS + 1.45, gate_bar[1] - 0.05, size=0.42, space=0.42)
+Y_CGS_TM1 = Y_CGS + CGS["l"] + 0.06                     # north edge of the TopMetal1 strap
+box("tm1", X_CGS + CGS["w"] - 1.0, Y_CGS - 0.06, X_GATE_BUS + 1.5, Y_CGS_TM1)
+# the cuts stay 0.42 inside the strap (TV1.d), and via_array keeps 0.05 more
+via_array("topvia1", X_GATE_BUS - 1.45, Y_CGS + 0.4, X_GATE_BUS + 1.45, Y_CGS_TM1 - 0.42, size=0.42, space=0.42)
 
 
 # SMALL DEVICES
