@@ -67,7 +67,8 @@ The targets beyond the specification are rows and goals of the project's own in 
 
 The extracted figures come from the CI run of commit 04859f5 (`.ci/run` on a clean clone with an empty HOME,
 which runs `signoff run` on signoff/acl_core.toml, signoff/acl_window.toml and signoff/arl_cold_load.toml).
-The CI run of 969bb04 gave the same figure in every row and ended SIGNOFF PASS for the two drawn cells and
+The CI run of 45406e5, whose drawn core differs from that of 04859f5 only in the TopVia1 cuts on Cgs's strap,
+gave the same figure in every row to the digits given here, and ended SIGNOFF PASS for the two drawn cells and
 SIGNOFF OPEN for arl_cold_load.toml, open only on the rows listed in signoff/pending. The
 schematic figures come from `signoff sim CONFIG BENCH --corner typ --schematic` on commit 81947b1, whose
 circuits are those of 04859f5. The match is tuned for the drawn core, so the schematic alone trims to code 0.

@@ -292,9 +292,9 @@ at both ends, because the sparse solver that noise analysis needs slowed down 30
 
 ## Sign-off status
 
-In the CI run of 969bb04, signoff/acl_core.toml and signoff/acl_window.toml end SIGNOFF PASS and
+In the CI run of 45406e5, signoff/acl_core.toml and signoff/acl_window.toml end SIGNOFF PASS and
 signoff/arl_cold_load.toml ends SIGNOFF OPEN, open only on the project's own rows in signoff/pending. Its
-figures equal those of the run of 04859f5 in every row. Every row of the specification is met at every corner. The open
+figures equal those of the run of 04859f5 in every row, to the digits given here. Every row of the specification is met at every corner. The open
 items are the project's own margin targets in signoff/pending, each missed after three recorded attempts: Te
 at typ (60 K) and at every corner (72 K) and the ambient excess (0.5 K). The self-test margins meet 5 sigma
 at typ, where CI samples them, and the upper one reads 4.97 sigma at slow_cold in `make mismatch`, which no row
